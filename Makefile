@@ -4,12 +4,12 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := aub_bsw aub_fsw aub_cmp aub_amp1 aub_amp2 aub_amp3 aub_clkgen aub_bias aub_ladder
+CELLS := aub_bsw aub_fsw aub_cmp aub_amp1 aub_clkgen aub_bias aub_ladder
 BUILT_CELLS := $(foreach cell,$(CELLS),$(if $(wildcard xschem/$(cell).sch),build/xschem/$(cell).spice))
 
 .PHONY: all netlist cosim clean
 
-all: netlist cosim
+all: netlist cosim layout
 
 netlist: $(BUILT_CELLS)
 
@@ -54,3 +54,41 @@ levels:
 	tclsh scripts/dc64_input.tcl 50 6 > tests/cases/dc64_20_input.spice
 	tclsh scripts/dc64_input.tcl 200 6 > tests/cases/dc64_5_input.spice
 	tclsh scripts/dc64_input.tcl 40 6 > tests/cases/dc64_25_input.spice
+
+# 64 levels at 20 MS/s with the input common mode 50 mV below and above VCM, every
+# corner (recorded in the README, not part of CI)
+.PHONY: dc64-cm
+dc64-cm: all
+	signoff sim signoff/aubpipe.toml dc64_20 --corner tt,ss_cold,ss_hot,ff_hot \
+	  --at cm_shift=-0.05,0.05 -j 4 --out build/signoff/dc64-cm
+
+# Sampler SFDR with the input common mode 50 mV below and above VCM and the peaks 2 LSB
+# over the full scale, every corner (recorded in the README, not part of CI)
+.PHONY: sh-range
+sh-range: all
+	signoff sim signoff/aubpipe.toml sh_sfdr --corner tt,ss_cold,ss_hot,ff_hot \
+	  --at shift=-0.05,0.05 --at over=1 -j 4 --out build/signoff/sh-range
+
+# Near-Nyquist sine at 20 MS/s at every corner (recorded in the README, not part of CI)
+.PHONY: sine-corners
+sine-corners: all
+	signoff sim signoff/aubpipe.toml sine --corner tt,ss_cold,ss_hot,ff_hot \
+	  -j 4 --out build/signoff/sine-corners
+
+# Drawn aub_amp1 with its join switches and CMFB capacitors, and its picture in doc/
+.PHONY: layout layout-plot
+layout: build/layout/aub_amp1.gds
+
+build/layout/aub_fsw.gds: build/layout/aub_amp1.gds
+
+build/layout/aub_amp1.gds: layout/aub_amp1.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/aub_amp1.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { cat build/layout/magic.log; echo "no layout for aub_amp1"; exit 1; }
+
+layout-plot: doc/aub_amp1_layout.png
+
+doc/aub_amp1_layout.png: build/layout/aub_amp1.gds layout/plot.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/plot.py

@@ -1,31 +1,13 @@
-* Whole-converter fixture: bench sources through their impedances, aubpipe, and the
-* correction logic in the loop through d_cosim. The including deck sets period, speed,
-* ibias and the input sources vinp_src and vinn_src.
+* Whole-converter fixture: the bench sources, aubpipe, and the correction logic in the
+* loop through d_cosim. The including deck sets period, speed, ibias and the input
+* sources vinp_src and vinn_src.
 
 .include ../spice/aubpipe.spice
 
-* Supply, references and bench current rise in the first 40 ns and the run starts
-* from zero (uic): the whole converter has no DC operating point that ngspice can
-* find, because every switched-capacitor node floats in one phase or the other.
-VVDD vdd_src 0 pwl(0 0 40n {vdd})
-RVDD vdd_src vdd 0.2
-VVRP vrp_src 0 pwl(0 0 40n 0.8)
-RVRP vrp_src vrefp 5
-VVRN vrn_src 0 pwl(0 0 40n 0.3)
-RVRN vrn_src vrefn 5
-VVCM vcm_src 0 pwl(0 0 40n 0.55)
-RVCM vcm_src vcm 5
-IIB 0 ibias pwl(0 0 40n {ibias})
-RIB ibias 0 10meg
-CIB ibias 0 1p
-
-* clock rises half a period in, so codes are read mid-period at multiples of it
-VCLK clk_src 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
-RCLK clk_src clk 50
-VSPD speed_src 0 pwl(0 0 40n {speed*vdd})
-RSPD speed_src speed 1k
-RINP vinp_src vinp 25
-RINN vinn_src vinn 25
+* The run starts from zero (uic) while the sources rise: the whole converter has no DC
+* operating point that ngspice can find, because every switched-capacitor node floats
+* in one phase or the other.
+.include fixture.spice
 
 XDUT vdd 0 vinp vinn vcm vrefp vrefn ibias clk speed
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 aubpipe
@@ -49,6 +31,3 @@ CL5 c5 0 1f
 CL6 c6 0 1f
 CL7 c7 0 1f
 CLV valid 0 1f
-
-* power into the converter from every bench source
-BPOWER power 0 v=-(v(vdd_src)*i(vvdd) + v(vrp_src)*i(vvrp) + v(vrn_src)*i(vvrn) + v(vcm_src)*i(vvcm)) + v(ibias)*{ibias}

@@ -5,23 +5,8 @@
 .include ../spice/aub_stage.spice
 .include ../spice/aub_flash2.spice
 
-* Supply, references and bench current rise in the first 40 ns and the run starts from
-* zero (uic), as in the whole-converter benches
-VVDD vdd_src 0 pwl(0 0 40n {vdd})
-RVDD vdd_src vdd 0.2
-VVRP vrp_src 0 pwl(0 0 40n 0.8)
-RVRP vrp_src vrefp 5
-VVRN vrn_src 0 pwl(0 0 40n 0.3)
-RVRN vrn_src vrefn 5
-VVCM vcm_src 0 pwl(0 0 40n 0.55)
-RVCM vcm_src vcm 5
-IIB 0 ibias pwl(0 0 40n {ibias})
-RIB ibias 0 10meg
-CIB ibias 0 1p
-VCLK clk_src 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
-RCLK clk_src clk 50
-VSPD speed_src 0 pwl(0 0 40n {speed*vdd})
-RSPD speed_src speed 1k
+* The bench sources of the converter benches; the run starts from zero (uic) while they rise
+.include fixture.spice
 
 * Input: four settling cycles at 0 V, then 16 steps that include the worst one (+0.49 V
 * then -0.49 V), each moving early in the half period before stage 1 samples, then a
@@ -33,8 +18,6 @@ VSTEP step 0 pwl(0 0 202n 0 203n 0.245 252n 0.245 253n -0.245 302n -0.245 303n 0
 + 953n 0.245 1002n 0.245 1003n -0.245 1052n -0.245 1053n 0)
 BINP vinp_src 0 v=0.55 + v(step) + (time > 1.053u ? amplitude*sin(2*pi*fin*(time - 1.053u)) : 0)
 BINN vinn_src 0 v=0.55 - v(step) - (time > 1.053u ? amplitude*sin(2*pi*fin*(time - 1.053u)) : 0)
-RINP vinp_src vinp 25
-RINN vinn_src vinn 25
 
 XCLK vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb aub_clkgen
 XBIAS vdd 0 ibias speed ib1 ib2 ib3 vcb vcmi aub_bias
@@ -96,5 +79,5 @@ let vdd = tran1.vdds
 set wr_singlescale
 set wr_vecnames
 wrdata conversions.txt vin vres hi lo vref vdd
-rusage time
+rusage traniter tranpoints accept rejected time
 .endc

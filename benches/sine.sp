@@ -14,5 +14,5 @@ linearize v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(valid)
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt c0 c1 c2 c3 c4 c5 c6 c7 valid
-rusage time
+rusage traniter tranpoints accept rejected time
 .endc

@@ -97,6 +97,37 @@ amp1 holds 52.9 to 72.0 dB over the corners (amp_ac), under the 62 dB target at 
 A cross-coupled PMOS pair on the output, tried to cancel output conductance, depended on
 VDD less the output voltage, overcompensated at tt and showed hysteresis. It was dropped.
 
+Power switches at the rails
+---------------------------
+
+The first amplifiers had their power switches between the output devices and the
+outputs. Each turn-on swung the output PMOS drain from VDD to 0.63 V and pulled the CMFB
+node down 56 mV, so the common mode ended each phase 8 to 9 mV high. At ss_cold the
+switches were barely on and acted as accidental cascodes (72 dB at balance, 57.6 dB at
++-0.49 V), and at ff_hot they were fully on and the gain fell to 52.9 dB, which put
+dc64_20 one code over (1.016 LSB). Every switch now sits between its device and the
+rail, so the device drain is the held output and the switch has the full supply as gate
+drive. The output PMOS is a self-cascode like the NMOS, the pair is 0.25 um long, and
+the first-stage loads are 0.6 um long. amp2 and amp3 came out the same as amp1 once
+they had to slew the same steps, so every stage now uses aub_amp1 and the drawn cell
+serves all six.
+
+Amplifier slewing
+-----------------
+
+Sized for gain alone (90 uA tail, 2.2 uA in each output half at tt), the amplifier
+reached 68 dB and 60 degrees but the residue bench read 14.7 %FS at tt and 29 %FS at
+ss_cold. The worst step (+0.49 V then -0.49 V) is limited by the rising side, whose
+only pull-up is the CMFB PMOS at its quiescent current. The split-capacitor CMFB does
+boost that current when the common mode dips, but only by a factor of about 1.5 here.
+Larger CMFB capacitors made it worse (more load), and a smaller PMOS gate did not help.
+Each output half now runs 7 uA at tt and 4 uA at ss_cold (three times the first cut),
+which settles the worst step at ss_cold, and the first stage runs 180 uA so that its
+pole stays above the higher crossover (the cross-coupled loads were cut from 97 % to
+94 % of the diode for the same reason). The price is gain at the ends of the range at
+1.08 V, where the PMOS stack has 0.28 V to work in: 57.5 dB at ss_hot with SPEED high,
+under the 62 dB that the plan's error budget asked for.
+
 Amplifier common mode and bias
 ------------------------------
 
@@ -140,6 +171,34 @@ The stage-1 comparators first saw VIN through about 680 ohm: their kickback thro
 moved the +-125 mV thresholds to +-153 mV. The RC is now about 100 ohm and 450 fF, the
 same 45 ps as the sampler's tracking.
 
+Fewer devices in aub_fsw and aub_cmp
+------------------------------------
+
+aub_fsw is now 9 MOS in place of 12. One NMOS with its gate at VDD, between the CK pin
+and the boosted gate, lifts the gate to VDD - Vth at turn-on and discharges it into the
+CK driver at turn-off, so it replaces the precharge device, the cascoded pull-down and
+the bottom-plate helper. Its drain sees at most A (0.8 V) across it while the gate is
+boosted. We first dropped Mpull as well and let Mfollow start the loop from the
+precharged gate, but at ss_cold that took 12.6 ns to close the switch, so Mpull stays.
+The cell measures 240 to 370 ohm at ss_cold over 0.3 to 0.8 V, closes within 1.1 ns,
+and keeps every gate within 1.35 V at ff_hot (the old cell reached 1.52 V on its
+precharge device at ss_cold).
+
+The StrongARM holds its decision for as long as CK is high, which covers the amplify
+phase and the edge on which the logic reads, so aub_cmp has no output latch now (21 MOS
+in place of 23). The outputs leave their levels 1.6 ns (ff_hot) to 2.4 ns (ss_cold)
+after the CLK edge that the logic samples on. They must stay complementary in reset,
+because two low outputs would join CSP and CSN through the sub-DAC's PMOS pair, so OUTN
+comes from the latchp buffer and OUTP from OUTN. A single inverter gate hung on the
+latchp buffer alone moved the threshold by 1.3 mV, so the latchn buffer carries a twin
+of it. The outputs now toggle on every decision above the threshold rather than on
+every change, which costs about 10 fJ a decision with stage-1 loads.
+
+A residue run at ss_cold with mismatch seed 1 stopped at 29.4 ns, in the supply ramp,
+with "node vdd is nan". Swapping any one group of aub_fsw (flip-around, code-0 or join)
+back to the old cell made it pass, and the same run with the new comparator passed too,
+so we read it as the step-history NaN of R15 and R20 rather than a bias in the switch.
+
 Ladder
 ------
 
@@ -180,6 +239,65 @@ ss_hot until the main-phase gate was strengthened.
 
 The clock generator and its loads take 0.37 mW at tt and 20 MS/s against a 0.25 mW share
 of the budget (0.23 mW of that is the loads' CV2f).
+
+Drawn aub_amp1
+--------------
+
+layout/aub_amp1.tcl draws aub_amp1 with the kit's Magic generators, and aub_fsw as a cell
+of its own placed twice (XJP and XJN). Every device sits in its own guard ring in a row.
+A row wires into the channel beside it on Metal3 tracks, and Metal4 spines join the
+tracks of a net. From the bottom come the two join switches, the output halves FP, FN,
+SN and SP (P and N alternating, every second row mirrored), the diode and cross-coupled
+loads, the input pair in two common-centroid rows with a dummy at each end, the tail
+with the VCB switch and its dummy in their own n-well, and the four CMFB capacitors over
+a VSS shield on Metal4. AP and AN run on spines of equal length mirrored about the
+centre, and EN and ENB pass VFB at equal distance. The cell is 31.3 um by 138.7 um
+(4345 um2). `make layout` writes build/layout/aub_amp1.gds, and `make layout-plot` draws
+doc/aub_amp1_layout.png from it.
+
+The devices have their sizes for slewing. Each input device is four units of 4 fingers
+(3.5 um by 0.25 um each), two in each row of the pair, and the tail has 8 fingers. The
+pair, loads and tail put T, VSS and VDD on the outer source and drain columns, so AP, AN
+and T get the inner columns with their smaller junctions and fewer neighbours. The
+channels of aub_amp1 use a 0.63 um track pitch (aub_fsw keeps 0.42 um), which took about
+6 fF off each of AP, AN and T.
+
+The figures below come from `signoff run signoff/aub_amp1.toml` on the extracted layout
+(DRC clean, LVS matched with 57 devices and 14 ports, the CMFB capacitor fault caught by
+LVS), with the schematic column from `signoff sim --schematic` of the same bench. The
+open-loop gain of amp1_ac changes by less than 0.2 dB on the extracted layout:
+
+======== ========= =========
+Corner   Schematic Extracted
+======== ========= =========
+tt       62.69 dB  62.59 dB
+ss_cold  67.38 dB  67.32 dB
+ss_hot   61.70 dB  61.61 dB
+ff_hot   59.91 dB  59.72 dB
+======== ========= =========
+
+The extracted wiring of the sensitive nets (`signoff extract`), summed over all of their
+capacitors, is given below. Most of the coupling between AP or AN and T sits inside the
+pair, between the drain and source columns of the same fingers.
+
+===== ======== ===========================================================
+Net   Wiring   Largest parts
+===== ======== ===========================================================
+AP    45.6 fF  16.8 fF to VSS, 16.5 fF to T, 4.3 fF to AN
+AN    44.0 fF  16.8 fF to T, 15.2 fF to VSS, 4.3 fF to AP
+T     62.8 fF  8.2 fF to VDD, 7.9 fF to INN, 7.8 fF to INP
+VFB   27.9 fF  17.4 fF to VSS, 2.5 fF to VCB, 2.4 fF to EN and 2.4 fF to ENB
+===== ======== ===========================================================
+
+The kit's MOS generator, with the gate contact on one side only, leaves 0.22 um of pSD
+past the gate on the other side, where pSD.i and pSD.j need 0.30 um, and on 0.13 um
+gates it puts the poly contact within M1.b and V1.b of the diffusion contacts. The
+script moves the guard ring and the poly contact out (diff_gate_space 0.17,
+gate_to_polycont 0.36). Full-length vias on wide source and drain columns came within
+0.15 um of the Metal2 gate bar (M2.b), so they now cover 60 % of the column on the side
+away from the gate. The via tabs on a multi-finger gate bar left 0.20 um notches beside
+the gate stub, which the stub now covers, and columns narrower than 0.8 um get a Metal1
+patch for M1.d.
 
 Open failures
 -------------

@@ -1,6 +1,7 @@
 # Stage-1 residue against its ideal value, and the peak residue of a sine
 # usage: tclsh residue.tcl error FILE FIRST LAST   prints err_pct and err_mv over rows FIRST..LAST
 #        tclsh residue.tcl peak FILE FIRST LAST    prints residue_peak_v
+#        tclsh residue.tcl miss FILE FIRST LAST    prints threshold_miss_mv
 #   FILE rows (one a conversion): vin (sampled), vres (end of amplify), hi, lo
 #   (the decisions, 0 or vdd) and vref, all differential volts
 
@@ -19,6 +20,27 @@ proc aub::residue_error {vins residues his los vrefs threshold} {
         set decision [expr {($hi > $threshold) + ($lo > $threshold) - 1}]
         set ideal [expr {2.0 * $vin - $decision * $vref}]
         set worst [expr {max($worst, abs($residue - $ideal))}]
+    }
+    return $worst
+}
+
+# Largest distance of the sampled input from a threshold (+-vref/4) on the wrong side of
+# which its comparator decided, in volts; 0 when every decision is the ideal one
+proc aub::threshold_miss {vins his los vrefs threshold} {
+    if {[llength $vins] == 0} {
+        error "no conversions"
+    }
+    set worst 0.0
+    foreach vin $vins hi $his lo $los vref $vrefs {
+        if {$hi > $threshold && $lo < $threshold} {
+            error "the upper comparator is high while the lower one is low"
+        }
+        foreach decided [list [expr {$hi > $threshold}] [expr {$lo > $threshold}]] \
+                level [list [expr {$vref / 4.0}] [expr {-$vref / 4.0}]] {
+            if {$decided != ($vin > $level)} {
+                set worst [expr {max($worst, abs($vin - $level))}]
+            }
+        }
     }
     return $worst
 }
@@ -46,10 +68,14 @@ proc aub::residue_main {mode path first last} {
         peak {
             aub::report residue_peak_v [aub::max_abs $residues]
         }
+        miss {
+            set worst [aub::threshold_miss $vins $his $los $vrefs [expr {[lindex $supplies 0] / 2.0}]]
+            aub::report threshold_miss_mv [expr {1000.0 * $worst}]
+        }
         default {
-            error "mode is error or peak, not $mode"
+            error "mode is error, peak or miss, not $mode"
         }
     }
 }
 
-aub::main [info script] "tclsh residue.tcl error|peak FILE FIRST LAST" 4 aub::residue_main
+aub::main [info script] "tclsh residue.tcl error|peak|miss FILE FIRST LAST" 4 aub::residue_main

@@ -115,7 +115,7 @@ XDAC VDD VSS A AB HI HIB LO LOB CSP CSN VREFP VREFN VCM aub_stage_dac wp=6u wn=2
 XFP VDD VSS A AB OFP CFP aub_fsw
 XFN VDD VSS A AB OFN CFN aub_fsw
 
-XAMP VDD VSS XN XP OFP OFN OSP OSN A AB VCB IB CMF CMF aub_amp2
+XAMP VDD VSS XN XP OFP OFN OSP OSN A AB VCB IB CMF CMF aub_amp1
 
 CWSP CSP VSS 10f
 CWSN CSN VSS 10f
@@ -149,7 +149,7 @@ XDAC VDD VSS A AB HI HIB LO LOB CSP CSN VREFP VREFN VCM aub_stage_dac wp=5u wn=1
 XFP VDD VSS A AB OFP CFP aub_fsw
 XFN VDD VSS A AB OFN CFN aub_fsw
 
-XAMP VDD VSS XN XP OFP OFN OSP OSN A AB VCB IB CMF CMF aub_amp3
+XAMP VDD VSS XN XP OFP OFN OSP OSN A AB VCB IB CMF CMF aub_amp1
 
 CWSP CSP VSS 10f
 CWSN CSN VSS 10f

@@ -50,7 +50,7 @@ C {lab_pin.sym} 740 30 0 1 {name=l9 sig_type=std_logic lab=AB1}
 C {lab_pin.sym} 700 60 0 0 {name=l10 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 740 90 0 1 {name=l11 sig_type=std_logic lab=SM1}
 C {lab_pin.sym} 740 60 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {drives both chains and the lead RC, PE rises with P} 660 110 0 0 0.2 0.2 {}
+T {drives both chains and the lead RC, PE rises 0.1 ns ahead of P} 660 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 60 0 0 {name=MS1b
 l=0.13u
 w=3.5u
@@ -113,7 +113,7 @@ C {lab_pin.sym} 2240 60 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {2.5x NMOS: balanced edges} 2160 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 280 0 0 {name=ME12n
 l=0.13u
-w=4.2u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -122,11 +122,11 @@ C {lab_pin.sym} 140 250 0 1 {name=l33 sig_type=std_logic lab=E12}
 C {lab_pin.sym} 100 280 0 0 {name=l34 sig_type=std_logic lab=E11}
 C {lab_pin.sym} 140 310 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 280 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {taper 6 towards the load} 60 330 0 0 0.2 0.2 {}
+T {same as E11, since the driver after it is small} 60 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 280 0 0 {name=ME12p
 l=0.13u
-w=10.5u
-ng=4
+w=1.75u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -137,8 +137,8 @@ C {lab_pin.sym} 440 280 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {2.5x NMOS: balanced edges} 360 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 280 0 0 {name=ME13n
 l=0.13u
-w=25.2u
-ng=10
+w=2.8u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -146,11 +146,11 @@ C {lab_pin.sym} 740 250 0 1 {name=l41 sig_type=std_logic lab=P1E}
 C {lab_pin.sym} 700 280 0 0 {name=l42 sig_type=std_logic lab=E12}
 C {lab_pin.sym} 740 310 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 280 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {0.5 pF, 130 ps at ss_cold} 660 330 0 0 0.2 0.2 {}
+T {40 fF of reset gates and wiring, 90 ps at ss_cold} 660 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 280 0 0 {name=ME13p
 l=0.13u
-w=63u
-ng=25
+w=7u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 1640 280 0 1 {name=l56 sig_type=std_logic lab=VDD}
 T {2.5x NMOS: balanced edges} 1560 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 280 0 0 {name=MF12n
 l=0.13u
-w=2.31u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -194,11 +194,11 @@ C {lab_pin.sym} 1940 250 0 1 {name=l57 sig_type=std_logic lab=F12}
 C {lab_pin.sym} 1900 280 0 0 {name=l58 sig_type=std_logic lab=F11}
 C {lab_pin.sym} 1940 310 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1940 280 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {taper 3.3 towards the load} 1860 330 0 0 0.2 0.2 {}
+T {taper 2} 1860 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2220 280 0 0 {name=MF12p
 l=0.13u
-w=5.77u
-ng=2
+w=1.75u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -209,8 +209,8 @@ C {lab_pin.sym} 2240 280 0 1 {name=l64 sig_type=std_logic lab=VDD}
 T {2.5x NMOS: balanced edges} 2160 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 500 0 0 {name=MF13n
 l=0.13u
-w=7.62u
-ng=3
+w=1.4u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -218,11 +218,11 @@ C {lab_pin.sym} 140 470 0 1 {name=l65 sig_type=std_logic lab=F13}
 C {lab_pin.sym} 100 500 0 0 {name=l66 sig_type=std_logic lab=F12}
 C {lab_pin.sym} 140 530 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 500 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {taper 3.3 towards the load} 60 550 0 0 0.2 0.2 {}
+T {taper 2} 60 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 500 0 0 {name=MF13p
 l=0.13u
-w=19.1u
-ng=7
+w=3.5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -233,8 +233,8 @@ C {lab_pin.sym} 440 500 0 1 {name=l72 sig_type=std_logic lab=VDD}
 T {2.5x NMOS: balanced edges} 360 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 500 0 0 {name=MF14n
 l=0.13u
-w=25.2u
-ng=10
+w=4.2u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -242,11 +242,11 @@ C {lab_pin.sym} 740 470 0 1 {name=l73 sig_type=std_logic lab=P1EB}
 C {lab_pin.sym} 700 500 0 0 {name=l74 sig_type=std_logic lab=F13}
 C {lab_pin.sym} 740 530 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 500 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {0.5 pF, matched to P1E} 660 550 0 0 0.2 0.2 {}
+T {85 fF of nine comparator clocks and wiring, 105 ps at ss_cold} 660 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 500 0 0 {name=MF14p
 l=0.13u
-w=62.9u
-ng=25
+w=10.5u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -265,7 +265,7 @@ b=0
 m=1}
 C {lab_pin.sym} 1320 470 0 1 {name=l81 sig_type=std_logic lab=AB1}
 C {lab_pin.sym} 1320 530 0 1 {name=l82 sig_type=std_logic lab=LR1}
-T {with the reader gate: 0.33..0.56 ns lead} 1260 550 0 0 0.2 0.2 {}
+T {with the reader gate: 0.40..0.70 ns lead} 1260 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1620 500 0 0 {name=ML1n
 l=1u
 w=2.5u
@@ -576,7 +576,7 @@ C {lab_pin.sym} 1940 1130 0 1 {name=l181 sig_type=std_logic lab=AB2}
 C {lab_pin.sym} 1900 1160 0 0 {name=l182 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 1940 1190 0 1 {name=l183 sig_type=std_logic lab=SM2}
 C {lab_pin.sym} 1940 1160 0 1 {name=l184 sig_type=std_logic lab=VSS}
-T {drives both chains and the lead RC, PE rises with P} 1860 1210 0 0 0.2 0.2 {}
+T {drives both chains and the lead RC, PE rises 0.1 ns ahead of P} 1860 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 1160 0 0 {name=MS2b
 l=0.13u
 w=3.5u
@@ -639,7 +639,7 @@ C {lab_pin.sym} 1040 1380 0 1 {name=l204 sig_type=std_logic lab=VDD}
 T {2.5x NMOS: balanced edges} 960 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1380 0 0 {name=ME22n
 l=0.13u
-w=4.2u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -648,11 +648,11 @@ C {lab_pin.sym} 1340 1350 0 1 {name=l205 sig_type=std_logic lab=E22}
 C {lab_pin.sym} 1300 1380 0 0 {name=l206 sig_type=std_logic lab=E21}
 C {lab_pin.sym} 1340 1410 0 1 {name=l207 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1340 1380 0 1 {name=l208 sig_type=std_logic lab=VSS}
-T {taper 6 towards the load} 1260 1430 0 0 0.2 0.2 {}
+T {same as E21, since the driver after it is small} 1260 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 1380 0 0 {name=ME22p
 l=0.13u
-w=10.5u
-ng=4
+w=1.75u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -663,8 +663,8 @@ C {lab_pin.sym} 1640 1380 0 1 {name=l212 sig_type=std_logic lab=VDD}
 T {2.5x NMOS: balanced edges} 1560 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1380 0 0 {name=ME23n
 l=0.13u
-w=25.2u
-ng=10
+w=2.8u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -672,11 +672,11 @@ C {lab_pin.sym} 1940 1350 0 1 {name=l213 sig_type=std_logic lab=P2E}
 C {lab_pin.sym} 1900 1380 0 0 {name=l214 sig_type=std_logic lab=E22}
 C {lab_pin.sym} 1940 1410 0 1 {name=l215 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1940 1380 0 1 {name=l216 sig_type=std_logic lab=VSS}
-T {0.5 pF, 130 ps at ss_cold} 1860 1430 0 0 0.2 0.2 {}
+T {40 fF of reset gates and wiring, 90 ps at ss_cold} 1860 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2220 1380 0 0 {name=ME23p
 l=0.13u
-w=63u
-ng=25
+w=7u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -711,7 +711,7 @@ C {lab_pin.sym} 440 1600 0 1 {name=l228 sig_type=std_logic lab=VDD}
 T {2.5x NMOS: balanced edges} 360 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1600 0 0 {name=MF22n
 l=0.13u
-w=2.31u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -720,11 +720,11 @@ C {lab_pin.sym} 740 1570 0 1 {name=l229 sig_type=std_logic lab=F22}
 C {lab_pin.sym} 700 1600 0 0 {name=l230 sig_type=std_logic lab=F21}
 C {lab_pin.sym} 740 1630 0 1 {name=l231 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 1600 0 1 {name=l232 sig_type=std_logic lab=VSS}
-T {taper 3.3 towards the load} 660 1650 0 0 0.2 0.2 {}
+T {taper 2} 660 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1600 0 0 {name=MF22p
 l=0.13u
-w=5.77u
-ng=2
+w=1.75u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -735,8 +735,8 @@ C {lab_pin.sym} 1040 1600 0 1 {name=l236 sig_type=std_logic lab=VDD}
 T {2.5x NMOS: balanced edges} 960 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1600 0 0 {name=MF23n
 l=0.13u
-w=7.62u
-ng=3
+w=1.4u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -744,11 +744,11 @@ C {lab_pin.sym} 1340 1570 0 1 {name=l237 sig_type=std_logic lab=F23}
 C {lab_pin.sym} 1300 1600 0 0 {name=l238 sig_type=std_logic lab=F22}
 C {lab_pin.sym} 1340 1630 0 1 {name=l239 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1340 1600 0 1 {name=l240 sig_type=std_logic lab=VSS}
-T {taper 3.3 towards the load} 1260 1650 0 0 0.2 0.2 {}
+T {taper 2} 1260 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 1600 0 0 {name=MF23p
 l=0.13u
-w=19.1u
-ng=7
+w=3.5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -759,8 +759,8 @@ C {lab_pin.sym} 1640 1600 0 1 {name=l244 sig_type=std_logic lab=VDD}
 T {2.5x NMOS: balanced edges} 1560 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1600 0 0 {name=MF24n
 l=0.13u
-w=25.2u
-ng=10
+w=4.2u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -768,11 +768,11 @@ C {lab_pin.sym} 1940 1570 0 1 {name=l245 sig_type=std_logic lab=P2EB}
 C {lab_pin.sym} 1900 1600 0 0 {name=l246 sig_type=std_logic lab=F23}
 C {lab_pin.sym} 1940 1630 0 1 {name=l247 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1940 1600 0 1 {name=l248 sig_type=std_logic lab=VSS}
-T {0.5 pF, matched to P2E} 1860 1650 0 0 0.2 0.2 {}
+T {65 fF of six comparator clocks and wiring, 90 ps at ss_cold} 1860 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2220 1600 0 0 {name=MF24p
 l=0.13u
-w=62.9u
-ng=25
+w=10.5u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -791,7 +791,7 @@ b=0
 m=1}
 C {lab_pin.sym} 120 1790 0 1 {name=l253 sig_type=std_logic lab=AB2}
 C {lab_pin.sym} 120 1850 0 1 {name=l254 sig_type=std_logic lab=LR2}
-T {with the reader gate: 0.33..0.56 ns lead} 60 1870 0 0 0.2 0.2 {}
+T {with the reader gate: 0.40..0.70 ns lead} 60 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1820 0 0 {name=ML2n
 l=1u
 w=2.5u
@@ -1093,6 +1093,6 @@ C {lab_pin.sym} 440 2480 0 1 {name=l352 sig_type=std_logic lab=VDD}
 T {2.5x NMOS: threshold near VDD/2} 360 2530 0 0 0.2 0.2 {}
 T {Two-phase clock generator with early phases} -200 -420 0 0 0.3 0.3 {}
 T {A phase starts when its clock level is present and the other phase has ended (G1, G2).
-Its early phase rises at the same time and falls one lead delay before the main phase.
+Its early phase rises about 0.1 ns ahead of the main phase and falls one lead delay before it.
 The lead and gap delays are rppd resistors into the gates of 1 um long inverters. Their
-low threshold holds the gap within 10 % and the lead within 25 % over the corners.} -200 -390 0 0 0.3 0.3 {}
+low threshold holds the gap within 10 % and the lead within 30 % over the corners.} -200 -390 0 0 0.3 0.3 {}

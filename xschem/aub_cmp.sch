@@ -201,9 +201,10 @@ C {devices/lab_pin.sym} 210 -40 0 0 {name=p43 sig_type=std_logic lab=CK}
 N 270 -40 290 -40 {lab=VSS}
 C {devices/lab_pin.sym} 290 -40 2 0 {name=p44 sig_type=std_logic lab=VSS}
 T {switch only, the inputs set the current} 340 -60 0 0 0.2 0.2 {}
-T {Buffers and NOR latch} 1050 -800 0 0 0.3 0.3 {}
-T {The inverters give latchp and latchn a load that does not depend on the held state.} 1050 -770 0 0 0.2 0.2 {}
-T {A NAND latch driven straight from them gave 4 mV of negative hysteresis.} 1050 -745 0 0 0.2 0.2 {}
+T {Output buffers} 1050 -800 0 0 0.3 0.3 {}
+T {The StrongARM holds its decision while CK is high, which covers the amplify phase and the logic's read,} 1050 -770 0 0 0.2 0.2 {}
+T {so there is no output latch. Every buffer stage has a twin on the other side so that latchp and latchn} 1050 -745 0 0 0.2 0.2 {}
+T {carry equal loads: one unbalanced inverter gate moved the threshold by 1.3 mV.} 1050 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -640 0 0 {name=MBPP
 l=0.13u
 w=0.6u
@@ -213,14 +214,14 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 1120 -670 1120 -690 {lab=VDD}
-C {devices/lab_pin.sym} 1120 -690 3 1 {name=p45 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 -690 3 1 {name=p2001 sig_type=std_logic lab=VDD}
 N 1120 -610 1120 -590 {lab=setp}
-C {devices/lab_pin.sym} 1120 -590 1 0 {name=p46 sig_type=std_logic lab=setp}
+C {devices/lab_pin.sym} 1120 -590 1 0 {name=p2002 sig_type=std_logic lab=setp}
 N 1060 -640 1080 -640 {lab=latchp}
-C {devices/lab_pin.sym} 1060 -640 0 0 {name=p47 sig_type=std_logic lab=latchp}
+C {devices/lab_pin.sym} 1060 -640 0 0 {name=p2003 sig_type=std_logic lab=latchp}
 N 1120 -640 1140 -640 {lab=VDD}
-C {devices/lab_pin.sym} 1140 -640 2 0 {name=p48 sig_type=std_logic lab=VDD}
-T {small, stateless load on latchp} 1190 -660 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1140 -640 2 0 {name=p2004 sig_type=std_logic lab=VDD}
+T {small load on latchp} 1190 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -440 0 0 {name=MBNP
 l=0.13u
 w=0.4u
@@ -230,13 +231,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 1120 -470 1120 -490 {lab=setp}
-C {devices/lab_pin.sym} 1120 -490 3 1 {name=p49 sig_type=std_logic lab=setp}
+C {devices/lab_pin.sym} 1120 -490 3 1 {name=p2005 sig_type=std_logic lab=setp}
 N 1120 -410 1120 -390 {lab=VSS}
-C {devices/lab_pin.sym} 1120 -390 1 0 {name=p50 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 -390 1 0 {name=p2006 sig_type=std_logic lab=VSS}
 N 1060 -440 1080 -440 {lab=latchp}
-C {devices/lab_pin.sym} 1060 -440 0 0 {name=p51 sig_type=std_logic lab=latchp}
+C {devices/lab_pin.sym} 1060 -440 0 0 {name=p2007 sig_type=std_logic lab=latchp}
 N 1120 -440 1140 -440 {lab=VSS}
-C {devices/lab_pin.sym} 1140 -440 2 0 {name=p52 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1140 -440 2 0 {name=p2008 sig_type=std_logic lab=VSS}
 T {as MBPP} 1190 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -640 0 0 {name=MBPN
 l=0.13u
@@ -247,13 +248,13 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 1420 -670 1420 -690 {lab=VDD}
-C {devices/lab_pin.sym} 1420 -690 3 1 {name=p53 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 -690 3 1 {name=p2009 sig_type=std_logic lab=VDD}
 N 1420 -610 1420 -590 {lab=setn}
-C {devices/lab_pin.sym} 1420 -590 1 0 {name=p54 sig_type=std_logic lab=setn}
+C {devices/lab_pin.sym} 1420 -590 1 0 {name=p2010 sig_type=std_logic lab=setn}
 N 1360 -640 1380 -640 {lab=latchn}
-C {devices/lab_pin.sym} 1360 -640 0 0 {name=p55 sig_type=std_logic lab=latchn}
+C {devices/lab_pin.sym} 1360 -640 0 0 {name=p2011 sig_type=std_logic lab=latchn}
 N 1420 -640 1440 -640 {lab=VDD}
-C {devices/lab_pin.sym} 1440 -640 2 0 {name=p56 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1440 -640 2 0 {name=p2012 sig_type=std_logic lab=VDD}
 T {matched to MBPP} 1490 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -440 0 0 {name=MBNN
 l=0.13u
@@ -264,49 +265,32 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 1420 -470 1420 -490 {lab=setn}
-C {devices/lab_pin.sym} 1420 -490 3 1 {name=p57 sig_type=std_logic lab=setn}
+C {devices/lab_pin.sym} 1420 -490 3 1 {name=p2013 sig_type=std_logic lab=setn}
 N 1420 -410 1420 -390 {lab=VSS}
-C {devices/lab_pin.sym} 1420 -390 1 0 {name=p58 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 -390 1 0 {name=p2014 sig_type=std_logic lab=VSS}
 N 1360 -440 1380 -440 {lab=latchn}
-C {devices/lab_pin.sym} 1360 -440 0 0 {name=p59 sig_type=std_logic lab=latchn}
+C {devices/lab_pin.sym} 1360 -440 0 0 {name=p2015 sig_type=std_logic lab=latchn}
 N 1420 -440 1440 -440 {lab=VSS}
-C {devices/lab_pin.sym} 1440 -440 2 0 {name=p60 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1440 -440 2 0 {name=p2016 sig_type=std_logic lab=VSS}
 T {matched to MBNP} 1490 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -840 0 0 {name=MOP1
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -640 0 0 {name=MOPN
 l=0.13u
-w=1.5u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1820 -870 1820 -890 {lab=VDD}
-C {devices/lab_pin.sym} 1820 -890 3 1 {name=p61 sig_type=std_logic lab=VDD}
-N 1820 -810 1820 -790 {lab=stackp}
-C {devices/lab_pin.sym} 1820 -790 1 0 {name=p62 sig_type=std_logic lab=stackp}
-N 1760 -840 1780 -840 {lab=setn}
-C {devices/lab_pin.sym} 1760 -840 0 0 {name=p63 sig_type=std_logic lab=setn}
-N 1820 -840 1840 -840 {lab=VDD}
-C {devices/lab_pin.sym} 1840 -840 2 0 {name=p64 sig_type=std_logic lab=VDD}
-T {two in series lift 20 fF within 1.5 ns at ss_cold} 1890 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -640 0 0 {name=MOP2
-l=0.13u
-w=1.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 1820 -670 1820 -690 {lab=stackp}
-C {devices/lab_pin.sym} 1820 -690 3 1 {name=p65 sig_type=std_logic lab=stackp}
-N 1820 -610 1820 -590 {lab=OUTP}
-C {devices/lab_pin.sym} 1820 -590 1 0 {name=p66 sig_type=std_logic lab=OUTP}
-N 1760 -640 1780 -640 {lab=OUTN}
-C {devices/lab_pin.sym} 1760 -640 0 0 {name=p67 sig_type=std_logic lab=OUTN}
+N 1820 -670 1820 -690 {lab=VDD}
+C {devices/lab_pin.sym} 1820 -690 3 1 {name=p2017 sig_type=std_logic lab=VDD}
+N 1820 -610 1820 -590 {lab=OUTN}
+C {devices/lab_pin.sym} 1820 -590 1 0 {name=p2018 sig_type=std_logic lab=OUTN}
+N 1760 -640 1780 -640 {lab=setp}
+C {devices/lab_pin.sym} 1760 -640 0 0 {name=p2019 sig_type=std_logic lab=setp}
 N 1820 -640 1840 -640 {lab=VDD}
-C {devices/lab_pin.sym} 1840 -640 2 0 {name=p68 sig_type=std_logic lab=VDD}
-T {as MOP1} 1890 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -440 0 0 {name=MON1
+C {devices/lab_pin.sym} 1840 -640 2 0 {name=p2020 sig_type=std_logic lab=VDD}
+T {OUTN low for a decision above, high in reset} 1890 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -440 0 0 {name=MONN
 l=0.13u
 w=0.6u
 ng=1
@@ -314,16 +298,33 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1820 -470 1820 -490 {lab=OUTP}
-C {devices/lab_pin.sym} 1820 -490 3 1 {name=p69 sig_type=std_logic lab=OUTP}
+N 1820 -470 1820 -490 {lab=OUTN}
+C {devices/lab_pin.sym} 1820 -490 3 1 {name=p2021 sig_type=std_logic lab=OUTN}
 N 1820 -410 1820 -390 {lab=VSS}
-C {devices/lab_pin.sym} 1820 -390 1 0 {name=p70 sig_type=std_logic lab=VSS}
-N 1760 -440 1780 -440 {lab=setn}
-C {devices/lab_pin.sym} 1760 -440 0 0 {name=p71 sig_type=std_logic lab=setn}
+C {devices/lab_pin.sym} 1820 -390 1 0 {name=p2022 sig_type=std_logic lab=VSS}
+N 1760 -440 1780 -440 {lab=setp}
+C {devices/lab_pin.sym} 1760 -440 0 0 {name=p2023 sig_type=std_logic lab=setp}
 N 1820 -440 1840 -440 {lab=VSS}
-C {devices/lab_pin.sym} 1840 -440 2 0 {name=p72 sig_type=std_logic lab=VSS}
-T {single pull-down, smaller} 1890 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -440 0 0 {name=MON2
+C {devices/lab_pin.sym} 1840 -440 2 0 {name=p2024 sig_type=std_logic lab=VSS}
+T {drives 25 fF in 0.3 ns at ss_cold} 1890 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -640 0 0 {name=MDPN
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2120 -670 2120 -690 {lab=VDD}
+C {devices/lab_pin.sym} 2120 -690 3 1 {name=p2025 sig_type=std_logic lab=VDD}
+N 2120 -610 2120 -590 {lab=dummy}
+C {devices/lab_pin.sym} 2120 -590 1 0 {name=p2026 sig_type=std_logic lab=dummy}
+N 2060 -640 2080 -640 {lab=setn}
+C {devices/lab_pin.sym} 2060 -640 0 0 {name=p2027 sig_type=std_logic lab=setn}
+N 2120 -640 2140 -640 {lab=VDD}
+C {devices/lab_pin.sym} 2140 -640 2 0 {name=p2028 sig_type=std_logic lab=VDD}
+T {load twin of MOPN on setn} 2190 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -440 0 0 {name=MDNN
 l=0.13u
 w=0.6u
 ng=1
@@ -331,50 +332,33 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2120 -470 2120 -490 {lab=OUTP}
-C {devices/lab_pin.sym} 2120 -490 3 1 {name=p73 sig_type=std_logic lab=OUTP}
+N 2120 -470 2120 -490 {lab=dummy}
+C {devices/lab_pin.sym} 2120 -490 3 1 {name=p2029 sig_type=std_logic lab=dummy}
 N 2120 -410 2120 -390 {lab=VSS}
-C {devices/lab_pin.sym} 2120 -390 1 0 {name=p74 sig_type=std_logic lab=VSS}
-N 2060 -440 2080 -440 {lab=OUTN}
-C {devices/lab_pin.sym} 2060 -440 0 0 {name=p75 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 2120 -390 1 0 {name=p2030 sig_type=std_logic lab=VSS}
+N 2060 -440 2080 -440 {lab=setn}
+C {devices/lab_pin.sym} 2060 -440 0 0 {name=p2031 sig_type=std_logic lab=setn}
 N 2120 -440 2140 -440 {lab=VSS}
-C {devices/lab_pin.sym} 2140 -440 2 0 {name=p76 sig_type=std_logic lab=VSS}
-T {as MON1} 2190 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -840 0 0 {name=MNP1
+C {devices/lab_pin.sym} 2140 -440 2 0 {name=p2032 sig_type=std_logic lab=VSS}
+T {load twin of MONN on setn} 2190 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -640 0 0 {name=MOPP
 l=0.13u
-w=1.5u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 2520 -870 2520 -890 {lab=VDD}
-C {devices/lab_pin.sym} 2520 -890 3 1 {name=p77 sig_type=std_logic lab=VDD}
-N 2520 -810 2520 -790 {lab=stackn}
-C {devices/lab_pin.sym} 2520 -790 1 0 {name=p78 sig_type=std_logic lab=stackn}
-N 2460 -840 2480 -840 {lab=setp}
-C {devices/lab_pin.sym} 2460 -840 0 0 {name=p79 sig_type=std_logic lab=setp}
-N 2520 -840 2540 -840 {lab=VDD}
-C {devices/lab_pin.sym} 2540 -840 2 0 {name=p80 sig_type=std_logic lab=VDD}
-T {mirror of the OUTP gate} 2590 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -640 0 0 {name=MNP2
-l=0.13u
-w=1.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 2520 -670 2520 -690 {lab=stackn}
-C {devices/lab_pin.sym} 2520 -690 3 1 {name=p81 sig_type=std_logic lab=stackn}
-N 2520 -610 2520 -590 {lab=OUTN}
-C {devices/lab_pin.sym} 2520 -590 1 0 {name=p82 sig_type=std_logic lab=OUTN}
-N 2460 -640 2480 -640 {lab=OUTP}
-C {devices/lab_pin.sym} 2460 -640 0 0 {name=p83 sig_type=std_logic lab=OUTP}
+N 2520 -670 2520 -690 {lab=VDD}
+C {devices/lab_pin.sym} 2520 -690 3 1 {name=p2033 sig_type=std_logic lab=VDD}
+N 2520 -610 2520 -590 {lab=OUTP}
+C {devices/lab_pin.sym} 2520 -590 1 0 {name=p2034 sig_type=std_logic lab=OUTP}
+N 2460 -640 2480 -640 {lab=OUTN}
+C {devices/lab_pin.sym} 2460 -640 0 0 {name=p2035 sig_type=std_logic lab=OUTN}
 N 2520 -640 2540 -640 {lab=VDD}
-C {devices/lab_pin.sym} 2540 -640 2 0 {name=p84 sig_type=std_logic lab=VDD}
-T {as MOP1} 2590 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -440 0 0 {name=MNN1
+C {devices/lab_pin.sym} 2540 -640 2 0 {name=p2036 sig_type=std_logic lab=VDD}
+T {OUTP follows as the complement, so the} 2590 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -440 0 0 {name=MONP
 l=0.13u
 w=0.6u
 ng=1
@@ -382,29 +366,28 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2520 -470 2520 -490 {lab=OUTN}
-C {devices/lab_pin.sym} 2520 -490 3 1 {name=p85 sig_type=std_logic lab=OUTN}
+N 2520 -470 2520 -490 {lab=OUTP}
+C {devices/lab_pin.sym} 2520 -490 3 1 {name=p2037 sig_type=std_logic lab=OUTP}
 N 2520 -410 2520 -390 {lab=VSS}
-C {devices/lab_pin.sym} 2520 -390 1 0 {name=p86 sig_type=std_logic lab=VSS}
-N 2460 -440 2480 -440 {lab=setp}
-C {devices/lab_pin.sym} 2460 -440 0 0 {name=p87 sig_type=std_logic lab=setp}
+C {devices/lab_pin.sym} 2520 -390 1 0 {name=p2038 sig_type=std_logic lab=VSS}
+N 2460 -440 2480 -440 {lab=OUTN}
+C {devices/lab_pin.sym} 2460 -440 0 0 {name=p2039 sig_type=std_logic lab=OUTN}
 N 2520 -440 2540 -440 {lab=VSS}
-C {devices/lab_pin.sym} 2540 -440 2 0 {name=p88 sig_type=std_logic lab=VSS}
-T {as MON1} 2590 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -440 0 0 {name=MNN2
-l=0.13u
-w=0.6u
-ng=1
+C {devices/lab_pin.sym} 2540 -440 2 0 {name=p2040 sig_type=std_logic lab=VSS}
+T {sub-DAC never sees both outputs low in reset} 2590 -460 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 -240 0 0 {name=CWLP
 m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 2820 -470 2820 -490 {lab=OUTN}
-C {devices/lab_pin.sym} 2820 -490 3 1 {name=p89 sig_type=std_logic lab=OUTN}
-N 2820 -410 2820 -390 {lab=VSS}
-C {devices/lab_pin.sym} 2820 -390 1 0 {name=p90 sig_type=std_logic lab=VSS}
-N 2760 -440 2780 -440 {lab=OUTP}
-C {devices/lab_pin.sym} 2760 -440 0 0 {name=p91 sig_type=std_logic lab=OUTP}
-N 2820 -440 2840 -440 {lab=VSS}
-C {devices/lab_pin.sym} 2840 -440 2 0 {name=p92 sig_type=std_logic lab=VSS}
-T {as MON1} 2890 -460 0 0 0.2 0.2 {}
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1100 -270 3 1 {name=p2041 sig_type=std_logic lab=latchp}
+C {devices/lab_pin.sym} 1100 -210 1 0 {name=p2042 sig_type=std_logic lab=VSS}
+T {wiring estimate} 1140 -260 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 -240 0 0 {name=CWLN
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1400 -270 3 1 {name=p2043 sig_type=std_logic lab=latchn}
+C {devices/lab_pin.sym} 1400 -210 1 0 {name=p2044 sig_type=std_logic lab=VSS}
+T {wiring estimate} 1440 -260 0 0 0.2 0.2 {}
