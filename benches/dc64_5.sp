@@ -6,7 +6,7 @@
 
 .control
 save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(valid) v(power)
-tran 200n 15.8u 0 2n uic
+tran 200n 15.8u 0 0.5n uic
 * power over the whole conversions of the levels, from sample 6 on
 meas tran power_avg avg v(power) from=1.2u to=14.4u
 let power_mw = power_avg*1e3

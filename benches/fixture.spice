@@ -1,7 +1,6 @@
 * Bench sources of the converter, stage and sampler benches, each through its impedance
 * The including deck sets period, speed, ibias and the input sources vinp_src and vinn_src.
-* It may override the defaults below after the include (the last .param wins), and caps
-* its time step at a hundredth of the clock period.
+* It may override the defaults below after the include (the last .param wins).
 
 * Supplies rise over ramp. A clock and speed schedule slows the clock to slow_period and
 * sets SPEED to slow_speed from slow_from to slow_until; both are cycle boundaries of the

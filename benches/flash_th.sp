@@ -4,10 +4,10 @@
 .include ../spice/aub_stage.spice
 .include ../spice/aub_flash2.spice
 
-* Schedule: six start-up cycles, then four conditions of three blocks, one block a flash
+* Schedule: 16 start-up cycles, then four conditions of three blocks, one block a flash
 * threshold. Condition 0 holds EN through the decision, 1 to 3 switch it as the converter
 * does, with the stage-6 common mode moved by 0, +shift and -shift.
-.param first=6 steps=6 span=96m shift=28m hold={period/10}
+.param first=16 steps=7 span=128m shift=28m hold={period/10}
 .param start={first*period+8n}
 
 * supply, references and bench current as in the converter benches
@@ -25,10 +25,13 @@ CIB ibias 0 1p
 VSPD speed_src 0 pwl(0 0 40n {speed*vdd})
 RSPD speed_src speed 1k
 
-* Condition labels, switched mid-P2 where both clocks are low
+* Condition labels, switched mid-P2 where both clocks are low. ngspice's floor can land
+* just under a whole number, so each quotient gets half a step of margin.
 BPOS pos 0 v=max(0, (time - start)/period)
-BSEL sel 0 v=floor(floor(v(pos))/steps) - 3*floor(floor(v(pos))/steps/3)
-BCOND cond 0 v=min(3, floor(floor(v(pos))/steps/3))
+BCYC cycle 0 v=floor(v(pos))
+BBLK block 0 v=floor((v(cycle) + 0.5)/steps)
+BSEL sel 0 v=v(block) - 3*floor((v(block) + 0.5)/3)
+BCOND cond 0 v=min(3, floor((v(block) + 0.5)/3))
 BHOLD held 0 v=v(cond) < 0.5 ? 1 : 0
 BSHIFT moved 0 v=v(cond) > 2.5 ? -shift : (v(cond) > 1.5 ? shift : 0)
 
@@ -46,11 +49,17 @@ XSCK vdd 0 sclk s1 s1b s1e s1eb s2 s2b s2e s2eb aub_clkgen
 XBIAS vdd 0 ibias speed ib1 ib2 ib3 vcb vcmi aub_bias
 XLAD vrefp vrefn t1 t2 t3 t4 t5 t6 t7 aub_ladder
 
+* The ladder's decoupling needs over a microsecond to charge through the string, so its
+* capacitors (returned to VREFN, which starts at 0 V) start at their final voltages
+.ic v(xlad.xc1.1)=0.0625 v(xlad.xc2.1)=0.125 v(xlad.xc3.1)=0.1875 v(xlad.xc4.1)=0.25
+.ic v(xlad.xc5.1)=0.3125 v(xlad.xc6.1)=0.375 v(xlad.xc7.1)=0.4375
+.ic v(t1)=0.0625 v(t2)=0.125 v(t3)=0.1875 v(t4)=0.25 v(t5)=0.3125 v(t6)=0.375 v(t7)=0.4375
+
 * Bisection of each threshold at the flash input. A block starts at the base input that
 * puts stage 6's output on the nominal threshold, and each later cycle steps by
 * span/2^k against the last decision of the flash comparator under test.
 VWIN win 0 pulse(0 1 10n 50p 50p 4n {period})
-BSTEP stepno 0 v=floor(v(pos)) - steps*floor(floor(v(pos))/steps)
+BSTEP stepno 0 v=v(cycle) - steps*v(block)
 BDEC decided 0 v=(v(sel) < 0.5 ? v(d0) : (v(sel) < 1.5 ? v(d1) : v(d2))) > 0.5*v(vdd) ? 1 : 0
 CSAR sar 0 1p
 BSAR 0 sar i=v(win)*(v(stepno) < 0.5 ? -v(sar)*1p/0.2n : 1p/4n*span*pow(2, -v(stepno))*(1 - 2*v(decided)))
@@ -98,10 +107,10 @@ BCM cm6 0 v=0.5*(v(o6sp) + v(o6sn))
 BHALF half 0 v=0.5*v(vdd)
 
 .control
-* one row a decision: the schedule above, 50 ns periods from cycle 6
+* one row a decision: the schedule above, 50 ns periods from cycle 16
 save v(vfl) v(cm6) v(d0) v(d1) v(d2) v(p1eb) v(half) v(sel) v(held) v(moved)
-tran 10n 3.95u 0 0.5n uic
-let count = 72
+tran 10n 5.05u 0 0.5n uic
+let count = 84
 let vfls = vector(count)
 let cms = vector(count)
 let d0s = vector(count)
@@ -113,7 +122,7 @@ let moveds = vector(count)
 let times = vector(count)
 let k = 0
 while k < count
-  let after = (6 + k + 1)*50n - 3n
+  let after = (16 + k + 1)*50n - 3n
   meas tran latched when v(p1eb)=v(half) rise=1 td=$&after
   let label = latched - 20n
   let read = latched + 6n

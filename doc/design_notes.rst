@@ -121,12 +121,14 @@ ss_cold. The worst step (+0.49 V then -0.49 V) is limited by the rising side, wh
 only pull-up is the CMFB PMOS at its quiescent current. The split-capacitor CMFB does
 boost that current when the common mode dips, but only by a factor of about 1.5 here.
 Larger CMFB capacitors made it worse (more load), and a smaller PMOS gate did not help.
-Each output half now runs 7 uA at tt and 4 uA at ss_cold (three times the first cut),
-which settles the worst step at ss_cold, and the first stage runs 180 uA so that its
-pole stays above the higher crossover (the cross-coupled loads were cut from 97 % to
-94 % of the diode for the same reason). The price is gain at the ends of the range at
-1.08 V, where the PMOS stack has 0.28 V to work in: 57.5 dB at ss_hot with SPEED high,
-under the 62 dB that the plan's error budget asked for.
+Each output half now runs 9 uA at tt and 5 uA at ss_cold (four times the first cut).
+The first stage runs 270 uA so that its pole stays above the higher crossover, because
+the extracted layout put 45 fF on AP and AN where the schematic had estimated 15 fF. At
+180 uA the extracted amplifier kept only 50.2 degrees at ff_hot and still missed the
+worst step at ss_cold by 10.9 mV. The price is gain at the ends of the range at 1.08 V,
+where the PMOS stack has 0.28 V to work in (about 57 dB at ss_hot with SPEED high,
+under the 62 dB that the plan's error budget asked for), and power (the six first stages
+take 1.9 mW at tt and 20 MS/s).
 
 Amplifier common mode and bias
 ------------------------------
@@ -174,15 +176,17 @@ same 45 ps as the sampler's tracking.
 Fewer devices in aub_fsw and aub_cmp
 ------------------------------------
 
-aub_fsw is now 9 MOS in place of 12. One NMOS with its gate at VDD, between the CK pin
-and the boosted gate, lifts the gate to VDD - Vth at turn-on and discharges it into the
-CK driver at turn-off, so it replaces the precharge device, the cascoded pull-down and
-the bottom-plate helper. Its drain sees at most A (0.8 V) across it while the gate is
-boosted. We first dropped Mpull as well and let Mfollow start the loop from the
-precharged gate, but at ss_cold that took 12.6 ns to close the switch, so Mpull stays.
-The cell measures 240 to 370 ohm at ss_cold over 0.3 to 0.8 V, closes within 1.1 ns,
-and keeps every gate within 1.35 V at ff_hot (the old cell reached 1.52 V on its
-precharge device at ss_cold).
+aub_fsw is now 9 MOS in place of 12. One NMOS between the CK pin and the boosted gate,
+with its own gate on X, lifts the gate to VDD - Vth at turn-on and discharges it into the
+CK driver at turn-off, so it replaces the precharge device, the cascoded pull-down and the
+bottom-plate helper. While the switch is on, X sits at A and holds that NMOS off by a full
+VDD. Its gate was first tied to VDD, which kept it on with almost no voltage across it
+through the off phase, and the converter stopped at tt in both 64-level runs.
+We also tried letting Mfollow start the loop from the precharged gate without Mpull, but
+at ss_cold that took 12.6 ns to close the switch, so Mpull stays. The cell measures 250 to
+370 ohm at ss_cold over 0.3 to 0.8 V and closes within 1.1 ns. Its largest gate voltage is
+1.34 V at ff_hot, and the NMOS from CK to G sees up to 1.66 V drain to source for a few
+tens of ps at turn-off.
 
 The StrongARM holds its decision for as long as CK is high, which covers the amplify
 phase and the edge on which the logic reads, so aub_cmp has no output latch now (21 MOS
@@ -194,10 +198,12 @@ latchp buffer alone moved the threshold by 1.3 mV, so the latchn buffer carries 
 of it. The outputs now toggle on every decision above the threshold rather than on
 every change, which costs about 10 fJ a decision with stage-1 loads.
 
-A residue run at ss_cold with mismatch seed 1 stopped at 29.4 ns, in the supply ramp,
-with "node vdd is nan". Swapping any one group of aub_fsw (flip-around, code-0 or join)
-back to the old cell made it pass, and the same run with the new comparator passed too,
-so we read it as the step-history NaN of R15 and R20 rather than a bias in the switch.
+Every "timestep too small, cause unrecorded" stop that we trapped with floating-point
+exceptions enabled (three runs, in the fsw's CK-to-G NMOS and in a PMOS of amp3) made
+its first NaN at the same instruction of the PSP model, a square root of 1 - x with x =
+1.0000000025. The stop is a rounding overshoot inside the model that any change in step
+history can move. With the new aub_fsw it comes in the supply ramp at 5 MS/s when the step
+cap is 1 ns, where the old cell got through, so the 5 MS/s benches keep the 0.5 ns cap.
 
 Ladder
 ------
@@ -251,29 +257,33 @@ SN and SP (P and N alternating, every second row mirrored), the diode and cross-
 loads, the input pair in two common-centroid rows with a dummy at each end, the tail
 with the VCB switch and its dummy in their own n-well, and the four CMFB capacitors over
 a VSS shield on Metal4. AP and AN run on spines of equal length mirrored about the
-centre, and EN and ENB pass VFB at equal distance. The cell is 31.3 um by 138.7 um
-(4345 um2). `make layout` writes build/layout/aub_amp1.gds, and `make layout-plot` draws
+centre, and EN and ENB pass VFB at equal distance. The cell is 36.6 um by 138.7 um
+(5072 um2). `make layout` writes build/layout/aub_amp1.gds, and `make layout-plot` draws
 doc/aub_amp1_layout.png from it.
 
-The devices have their sizes for slewing. Each input device is four units of 4 fingers
-(3.5 um by 0.25 um each), two in each row of the pair, and the tail has 8 fingers. The
-pair, loads and tail put T, VSS and VDD on the outer source and drain columns, so AP, AN
-and T get the inner columns with their smaller junctions and fewer neighbours. The
+The devices have their sizes for slewing at ss_cold. Each input device is four units of
+6 fingers (3.5 um by 0.25 um each), two in each row of the pair, the tail has 12 fingers,
+and the diode and cross-coupled loads have 6 each. The pair, loads and tail put T, VSS
+and VDD on the outer source and drain columns, so AP, AN and T get the inner columns with
+their smaller junctions and fewer neighbours. The cross-coupled loads sit outside the
+diode loads, so the VSS track lies beside AP in one load channel and beside AN in the
+other. The VSS spine runs well clear of AP, AN and T, which took about 9 fF off AN. The
 channels of aub_amp1 use a 0.63 um track pitch (aub_fsw keeps 0.42 um), which took about
 6 fF off each of AP, AN and T.
 
-The figures below come from `signoff run signoff/aub_amp1.toml` on the extracted layout
-(DRC clean, LVS matched with 57 devices and 14 ports, the CMFB capacitor fault caught by
-LVS), with the schematic column from `signoff sim --schematic` of the same bench. The
-open-loop gain of amp1_ac changes by less than 0.2 dB on the extracted layout:
+The figures below come from the extracted layout at the present sizes, in the run of
+`signoff run signoff/aub_amp1.toml` that passed (DRC clean, LVS matched with 57 devices
+and 14 ports, the CMFB capacitor fault caught by LVS). The schematic column comes from
+`signoff sim --schematic` of the same bench. The open-loop gain of amp1_ac changes by at
+most 0.22 dB on the extracted layout:
 
 ======== ========= =========
 Corner   Schematic Extracted
 ======== ========= =========
-tt       62.69 dB  62.59 dB
-ss_cold  67.38 dB  67.32 dB
-ss_hot   61.70 dB  61.61 dB
-ff_hot   59.91 dB  59.72 dB
+tt       61.24 dB  61.10 dB
+ss_cold  65.96 dB  65.87 dB
+ss_hot   60.26 dB  60.12 dB
+ff_hot   58.71 dB  58.49 dB
 ======== ========= =========
 
 The extracted wiring of the sensitive nets (`signoff extract`), summed over all of their
@@ -283,10 +293,10 @@ pair, between the drain and source columns of the same fingers.
 ===== ======== ===========================================================
 Net   Wiring   Largest parts
 ===== ======== ===========================================================
-AP    45.6 fF  16.8 fF to VSS, 16.5 fF to T, 4.3 fF to AN
-AN    44.0 fF  16.8 fF to T, 15.2 fF to VSS, 4.3 fF to AP
-T     62.8 fF  8.2 fF to VDD, 7.9 fF to INN, 7.8 fF to INP
-VFB   27.9 fF  17.4 fF to VSS, 2.5 fF to VCB, 2.4 fF to EN and 2.4 fF to ENB
+AP    59.2 fF  24.2 fF to T, 20.6 fF to VSS, 5.2 fF to AN
+AN    58.4 fF  23.8 fF to T, 20.5 fF to VSS, 5.2 fF to AP
+T     88.4 fF  11.8 fF to VDD, 10.9 fF to INN, 10.8 fF to INP
+VFB   27.3 fF  16.8 fF to VSS, 2.5 fF to VCB, 2.4 fF to EN and 2.4 fF to ENB
 ===== ======== ===========================================================
 
 The kit's MOS generator, with the gate contact on one side only, leaves 0.22 um of pSD
@@ -298,6 +308,43 @@ gate_to_polycont 0.36). Full-length vias on wide source and drain columns came w
 away from the gate. The via tabs on a multi-finger gate bar left 0.20 um notches beside
 the gate stub, which the stub now covers, and columns narrower than 0.8 um get a Metal1
 patch for M1.d.
+
+Bench fixture and run cost
+--------------------------
+
+The converter, residue, sampler and start-up benches now take their sources from one
+fixture. The start-up bench's own copy had drifted: it started its CMFB and stage-6 nodes
+at a fixed 1.2 V, above VDD at the slow corners, where they now start at VDD. The clock is
+made of three pulse trains chosen by time, so a run can slow it and drop SPEED at a cycle
+boundary and come back, and every edge stays a breakpoint with its 100 ps ramp.
+
+Each whole-converter bench prints its CPU seconds, Newton iterations and time points.
+Before the changes of this section, dc64_20 at tt took 1,005 s, 79,843 iterations and
+20,229 points (3,168 rejected), and dc64_5 took 1,752 s, 132,690 iterations and 44,052
+points, with the 0.5 ns step cap setting 400 of the 512 points of each 200 ns cycle.
+
+A step cap of a hundredth of the period does not work yet. Over the first 1.3 us of
+dc64_5 at tt, a 1 ns cap took a third less CPU than 0.5 ns (104 s against 155 s, same
+codes and residues within 0.07 mV). With 1, 2 or 4 ns, six of nine runs stopped with
+"timestep too small", in the supply ramp or on a clock edge, with the old and the new
+switch cells alike. With the old cells every 0.5 ns run went through. These are the NaN
+stops of R15 and R20, so the cap stays at 0.5 ns at every speed until they are removed.
+
+sh_sfdr now drives the whole stage 1, with the flash and its termination standing in for
+stage 2 as they do for a stage 7. The held sample is read from the charge on the summing
+nodes, which with Cs = Cf is the mean of the two plate voltages less the summing-node
+voltage, so neither the decision nor amp1's error enters it. At tt it reads 75.9 dB
+(75.3 dB with the old linear load). With stage 2 as the load, the input common mode 50 mV
+low or high and the peaks 2 LSB over the full scale gave 75.4 and 78.0 dB, and the run
+did not stop (make sh-range repeats this at every corner).
+
+The residue bench prints the largest threshold violation of stage 1 (3.1 mV at tt). The
+start-up records are 20 rows, the fewest that can show the 16-cycle limit with four
+steady rows after it.
+
+The SPEED toggle run holds its code at ss_cold, but at ff_hot the last two samples taken
+at 5 MS/s read 159 and 97 for 153 once the clock and SPEED are back at 20 MS/s. Their
+later stages convert after SPEED rises.
 
 Open failures
 -------------

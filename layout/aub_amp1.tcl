@@ -418,7 +418,7 @@ lappend rows [list \
     [mos XMfollow $n 0.2 0.13 1 X G BOT VSS 1] \
     [mos XMpull $n 0.5 0.13 1 X CK BOT VSS 1] \
     [mos XMreset $n 0.3 0.3 1 BOT CKB VSS VSS 1] \
-    [mos XMclk $n 1 0.13 1 CK VDD G VSS 1]]
+    [mos XMclk $n 1 0.13 1 CK X G VSS 1]]
 lappend rows [list \
     [mos XMcharge $p 0.5 0.13 1 TOP G VDD TOP 0] \
     [mos XMgate $p 1 0.13 1 G X TOP TOP 0] \
@@ -450,7 +450,7 @@ proc half {h a flip} {
         [mos XMPA$h $p 0.75 0.5 2 W$h VFBG X$h VDD $flip] \
         [mos XMPB$h $p 1.5 0.5 6 O$h VFBG W$h VDD $flip] \
         [mos XMN$h $n 2 0.5 4 O$h $a Y$h VSS $flip] \
-        [mos XMB$h $n 0.4 0.5 3 Y$h $a Z$h VSS $flip] \
+        [mos XMB$h $n 0.4 0.5 4 Y$h $a Z$h VSS $flip] \
         [mos XMNS$h $n 2 0.13 1 Z$h EN VSS VSS $flip]]
 }
 
@@ -464,7 +464,7 @@ proc pair {row order} {
     foreach side $order {
         set out [expr {$side == 1 ? "AP" : "AN"}]
         set in [expr {$side == 1 ? "INP" : "INN"}]
-        lappend devices [mos XM$side$row$i $p 3.5 0.25 4 T $in $out T 0]
+        lappend devices [mos XM$side$row$i $p 3.5 0.25 6 T $in $out T 0]
         incr i
     }
     lappend devices [mos XDP${row}1 $p 3.5 0.25 1 T T T T 0]
@@ -481,19 +481,21 @@ foreach {h a flip} {FP AP 0 FN AN 1 SN AN 0 SP AP 1} {
     lappend rows [half $h $a $flip]
 }
 
+# The cross-coupled pair outside the diode loads puts the VSS track beside AP in one
+# channel and beside AN in the other.
 lappend rows [list \
     [mos XDL0 $n 1.8 0.6 1 VSS VSS VSS VSS 0] \
-    [mos XMD1 $n 1.8 0.6 4 VSS AP AP VSS 0] \
-    [mos XMX1 $n 1.7 0.6 4 VSS AN AP VSS 0] \
-    [mos XMX2 $n 1.7 0.6 4 VSS AP AN VSS 0] \
-    [mos XMD2 $n 1.8 0.6 4 VSS AN AN VSS 0] \
+    [mos XMX1 $n 1.7 0.6 6 VSS AN AP VSS 0] \
+    [mos XMD1 $n 1.8 0.6 6 VSS AP AP VSS 0] \
+    [mos XMD2 $n 1.8 0.6 6 VSS AN AN VSS 0] \
+    [mos XMX2 $n 1.7 0.6 6 VSS AP AN VSS 0] \
     [mos XDL1 $n 1.8 0.6 1 VSS VSS VSS VSS 0]]
 lappend rows [pair B {2 1 1 2}]
 lappend rows [pair A {1 2 2 1}]
 
 # tail, and the VCB reset switch with its dummy in their own well
 lappend rows [list \
-    [mos XMT $p 6 0.5 8 VDD IB T VDD 0] \
+    [mos XMT $p 6 0.5 12 VDD IB T VDD 0] \
     [mos XMCB $p 2 0.5 1 VFB EN VCB VCB 0] \
     [mos XMCD $p 1 0.5 1 VFB ENB VFB VCB 0]]
 
@@ -502,8 +504,9 @@ lappend rows [list [caps cmfb_caps down VFB VSS {XCFP 5.89 OFP} {XCFN 5.89 OFN} 
 
 set ports {VDD VSS INP INN OFP OFN OSP OSN EN ENB VCB IB VFB VFBG}
 # AP and AN mirrored about the centre and drawn over the same length, EN and ENB at
-# equal distance from VFB, each output under its capacitor
-set spines {AP -0.9 AN 0.9 INP -1.35 INN 1.35 T 0 VFB 5.4 EN 4.95 ENB 5.85
+# equal distance from VFB, each output under its capacitor. VSS keeps clear of AP, AN
+# and T, and VDD lies on XJP's VDD exit.
+set spines {AP -0.9 AN 0.9 INP -1.35 INN 1.35 T 0 VSS -5.85 VDD -7.32 VFB 5.4 EN 4.95 ENB 5.85
     OFP -10.935 OFN -3.645 OSN 3.645 OSP 10.935}
 build aub_amp1 $rows $spines {{AP AN} {INP INN} {EN ENB}} $ports
 

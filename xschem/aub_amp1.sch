@@ -23,8 +23,8 @@ T {Power switches at the rails, so each held output is a device drain; all halve
 T {First stage} 0 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -300 0 0 {name=MT
 l=0.5u
-w=48u
-ng=8
+w=72u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -32,11 +32,11 @@ C {lab_pin.sym} 60 -330 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -300 0 0 {name=l2 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 60 -270 0 1 {name=l3 sig_type=std_logic lab=T}
 C {lab_pin.sym} 60 -300 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {tail, 180 uA at tt: first-stage pole above the slewing crossover} -20 -250 0 0 0.2 0.2 {}
+T {tail, 270 uA at tt: first-stage pole above the slewing crossover} -20 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -130 0 0 {name=M1
 l=0.25u
-w=56u
-ng=16
+w=84u
+ng=24
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -47,8 +47,8 @@ C {lab_pin.sym} 20 -130 0 1 {name=l8 sig_type=std_logic lab=T}
 T {0.25u: half the pair gds of 0.13u for little gate load} -60 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -130 0 0 {name=M2
 l=0.25u
-w=56u
-ng=16
+w=84u
+ng=24
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -59,8 +59,8 @@ C {lab_pin.sym} 320 -130 0 1 {name=l12 sig_type=std_logic lab=T}
 T {bulk to T keeps Vth low at VCMI} 240 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MD1
 l=0.6u
-w=7.2u
-ng=4
+w=10.8u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -71,8 +71,8 @@ C {lab_pin.sym} 20 60 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {narrow diode lifts AP to bias the output halves} -60 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=MD2
 l=0.6u
-w=7.2u
-ng=4
+w=10.8u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -83,8 +83,8 @@ C {lab_pin.sym} 320 60 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {0.6u for load gds, first-stage gain 12} 240 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=MX1
 l=0.6u
-w=6.8u
-ng=4
+w=10.2u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -95,8 +95,8 @@ C {lab_pin.sym} 620 60 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {cross-coupled at 94 % of the diode} 540 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 60 0 0 {name=MX2
 l=0.6u
-w=6.8u
-ng=4
+w=10.2u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -153,11 +153,11 @@ C {lab_pin.sym} 1320 90 0 1 {name=l41 sig_type=std_logic lab=OFP}
 C {lab_pin.sym} 1280 120 0 0 {name=l42 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 1320 150 0 1 {name=l43 sig_type=std_logic lab=YFP}
 C {lab_pin.sym} 1320 120 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {self-cascode top, 7 times the bottom W/L} 1240 170 0 0 0.2 0.2 {}
+T {self-cascode top, 5 times the bottom W/L} 1240 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 0 {name=MBFP
 l=0.5u
-w=1.2u
-ng=3
+w=1.6u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 1320 230 0 1 {name=l45 sig_type=std_logic lab=YFP}
 C {lab_pin.sym} 1280 260 0 0 {name=l46 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 1320 290 0 1 {name=l47 sig_type=std_logic lab=ZFP}
 C {lab_pin.sym} 1320 260 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {bottom sets 7 uA at tt, 4 at ss_cold for slewing} 1240 310 0 0 0.2 0.2 {}
+T {bottom sets 9 uA at tt, 5 at ss_cold for slewing} 1240 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=MNSFP
 l=0.13u
 w=2u
@@ -226,11 +226,11 @@ C {lab_pin.sym} 1740 90 0 1 {name=l65 sig_type=std_logic lab=OSP}
 C {lab_pin.sym} 1700 120 0 0 {name=l66 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 1740 150 0 1 {name=l67 sig_type=std_logic lab=YSP}
 C {lab_pin.sym} 1740 120 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {self-cascode top, 7 times the bottom W/L} 1660 170 0 0 0.2 0.2 {}
+T {self-cascode top, 5 times the bottom W/L} 1660 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 260 0 0 {name=MBSP
 l=0.5u
-w=1.2u
-ng=3
+w=1.6u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 1740 230 0 1 {name=l69 sig_type=std_logic lab=YSP}
 C {lab_pin.sym} 1700 260 0 0 {name=l70 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 1740 290 0 1 {name=l71 sig_type=std_logic lab=ZSP}
 C {lab_pin.sym} 1740 260 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {bottom sets 7 uA at tt, 4 at ss_cold for slewing} 1660 310 0 0 0.2 0.2 {}
+T {bottom sets 9 uA at tt, 5 at ss_cold for slewing} 1660 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 400 0 0 {name=MNSSP
 l=0.13u
 w=2u
@@ -299,11 +299,11 @@ C {lab_pin.sym} 2160 90 0 1 {name=l89 sig_type=std_logic lab=OFN}
 C {lab_pin.sym} 2120 120 0 0 {name=l90 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 2160 150 0 1 {name=l91 sig_type=std_logic lab=YFN}
 C {lab_pin.sym} 2160 120 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {self-cascode top, 7 times the bottom W/L} 2080 170 0 0 0.2 0.2 {}
+T {self-cascode top, 5 times the bottom W/L} 2080 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 260 0 0 {name=MBFN
 l=0.5u
-w=1.2u
-ng=3
+w=1.6u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -311,7 +311,7 @@ C {lab_pin.sym} 2160 230 0 1 {name=l93 sig_type=std_logic lab=YFN}
 C {lab_pin.sym} 2120 260 0 0 {name=l94 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 2160 290 0 1 {name=l95 sig_type=std_logic lab=ZFN}
 C {lab_pin.sym} 2160 260 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {bottom sets 7 uA at tt, 4 at ss_cold for slewing} 2080 310 0 0 0.2 0.2 {}
+T {bottom sets 9 uA at tt, 5 at ss_cold for slewing} 2080 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 400 0 0 {name=MNSFN
 l=0.13u
 w=2u
@@ -372,11 +372,11 @@ C {lab_pin.sym} 2580 90 0 1 {name=l113 sig_type=std_logic lab=OSN}
 C {lab_pin.sym} 2540 120 0 0 {name=l114 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 2580 150 0 1 {name=l115 sig_type=std_logic lab=YSN}
 C {lab_pin.sym} 2580 120 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {self-cascode top, 7 times the bottom W/L} 2500 170 0 0 0.2 0.2 {}
+T {self-cascode top, 5 times the bottom W/L} 2500 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 260 0 0 {name=MBSN
 l=0.5u
-w=1.2u
-ng=3
+w=1.6u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -384,7 +384,7 @@ C {lab_pin.sym} 2580 230 0 1 {name=l117 sig_type=std_logic lab=YSN}
 C {lab_pin.sym} 2540 260 0 0 {name=l118 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 2580 290 0 1 {name=l119 sig_type=std_logic lab=ZSN}
 C {lab_pin.sym} 2580 260 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {bottom sets 7 uA at tt, 4 at ss_cold for slewing} 2500 310 0 0 0.2 0.2 {}
+T {bottom sets 9 uA at tt, 5 at ss_cold for slewing} 2500 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 400 0 0 {name=MNSSN
 l=0.13u
 w=2u

@@ -294,7 +294,7 @@ C {lab_pin.sym} 460 630 0 1 {name=l89 sig_type=std_logic lab=RW}
 C {lab_pin.sym} 420 660 0 0 {name=l90 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 460 690 0 1 {name=l91 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 460 660 0 1 {name=l92 sig_type=std_logic lab=VDD}
-T {CMFB source fingers, 14 uA at tt} 380 710 0 0 0.2 0.2 {}
+T {CMFB source fingers, 18 uA at tt} 380 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 380 0 0 {name=MRN
 l=0.5u
 w=16u
@@ -309,8 +309,8 @@ C {lab_pin.sym} 860 380 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {output top fingers} 780 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=MRB
 l=0.5u
-w=2.4u
-ng=6
+w=3.2u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}

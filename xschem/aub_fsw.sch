@@ -21,7 +21,7 @@ C {lab_pin.sym} 140 30 0 1 {name=l1 sig_type=std_logic lab=A}
 C {lab_pin.sym} 100 60 0 0 {name=l2 sig_type=std_logic lab=G}
 C {lab_pin.sym} 140 90 0 1 {name=l3 sig_type=std_logic lab=B}
 C {lab_pin.sym} 140 60 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {240 to 370 ohm at ss_cold over 0.3 to 0.8 V} 60 110 0 0 0.2 0.2 {}
+T {250 to 370 ohm at ss_cold over 0.3 to 0.8 V} 60 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 60 0 0 {name=Mtrack
 l=0.13u
 w=1u
@@ -114,10 +114,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 140 470 0 1 {name=l33 sig_type=std_logic lab=CK}
-C {lab_pin.sym} 100 500 0 0 {name=l34 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 500 0 0 {name=l34 sig_type=std_logic lab=X}
 C {lab_pin.sym} 140 530 0 1 {name=l35 sig_type=std_logic lab=G}
 C {lab_pin.sym} 140 500 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {G to VDD - Vth at turn-on, to 0 when off} 60 550 0 0 0.2 0.2 {}
+T {G to VDD - Vth at turn-on, to 0 when off; gate on X, so it is held off by VDD while G is boosted} 60 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 120 720 0 0 {name=Cboost
 model=cap_cmim
 w=8u
