@@ -130,6 +130,22 @@ where the PMOS stack has 0.28 V to work in (about 57 dB at ss_hot with SPEED hig
 under the 62 dB that the plan's error budget asked for), and power (the six first stages
 take 1.9 mW at tt and 20 MS/s).
 
+Output common mode with the switches at the rails
+-------------------------------------------------
+
+With the power switches at the rails, the PMOS sources of each output half float down
+to about VFBG + |Vth| while the amplifier is off and jump back to VDD when it turns on.
+Through the gate capacitance of MPA and MPB that pushes charge onto VFB, which cuts the
+PMOS current until the CMFB pulls the outputs down to restore it. The 64 levels at
+ff_hot read 3.0 LSB with the stage-5 output common mode at 0.455 V and stage 6 at
+0.495 V, and the residue bench's stage-1 common mode sat at 0.412 V at ff_hot (0.506 V
+at ss_cold), which takes the low end of the swing into the NMOS stack's headroom. The
+PMOS are now 0.25 um long at the same W/L, a quarter of the gate charge, and a 5.5 fF
+MIM capacitor from ENB to VFB takes back the rest as ENB falls. In the residue bench the
+stage-1 common mode then ends at 0.555, 0.548 and 0.539 V at tt, ff_hot and ss_cold. The
+capacitor is a fixed ratio against a kick that moves with corner, so about 10 mV of
+spread is left.
+
 Amplifier common mode and bias
 ------------------------------
 
@@ -314,46 +330,130 @@ Bench fixture and run cost
 
 The converter, residue, sampler and start-up benches now take their sources from one
 fixture. The start-up bench's own copy had drifted: it started its CMFB and stage-6 nodes
-at a fixed 1.2 V, above VDD at the slow corners, where they now start at VDD. The clock is
-made of three pulse trains chosen by time, so a run can slow it and drop SPEED at a cycle
-boundary and come back, and every edge stays a breakpoint with its 100 ps ramp.
+at a fixed 1.2 V, above VDD at the slow corners, where they now start at VDD. A run that
+slows the clock and drops SPEED at a cycle boundary, and comes back, gets a clock made of
+three pulse trains chosen by time, so that every edge stays a breakpoint with its 100 ps
+ramp. Other runs keep the single pulse train.
 
 Each whole-converter bench prints its CPU seconds, Newton iterations and time points.
 Before the changes of this section, dc64_20 at tt took 1,005 s, 79,843 iterations and
 20,229 points (3,168 rejected), and dc64_5 took 1,752 s, 132,690 iterations and 44,052
 points, with the 0.5 ns step cap setting 400 of the 512 points of each 200 ns cycle.
+With the 9-MOS aub_fsw and the 21-MOS aub_cmp alone, the same decks took 916 s (82,892
+iterations) and 1,632 s (145,412 iterations), both still exact, so the cells save under
+10 % and the 10-minute aim at either speed is not met.
 
 A step cap of a hundredth of the period does not work yet. Over the first 1.3 us of
 dc64_5 at tt, a 1 ns cap took a third less CPU than 0.5 ns (104 s against 155 s, same
 codes and residues within 0.07 mV). With 1, 2 or 4 ns, six of nine runs stopped with
 "timestep too small", in the supply ramp or on a clock edge, with the old and the new
 switch cells alike. With the old cells every 0.5 ns run went through. These are the NaN
-stops of R15 and R20, so the cap stays at 0.5 ns at every speed until they are removed.
+stops of R15 and R20: a floating-point trap puts the first NaN inside the PSP model's
+evaluation, the square root of 1 - x with x a rounding step over 1, so any change of the
+step history moves the stop. The cap stays at 0.5 ns at every speed until they are
+removed.
 
 sh_sfdr now drives the whole stage 1, with the flash and its termination standing in for
 stage 2 as they do for a stage 7. The held sample is read from the charge on the summing
 nodes, which with Cs = Cf is the mean of the two plate voltages less the summing-node
-voltage, so neither the decision nor amp1's error enters it. At tt it reads 75.9 dB
-(75.3 dB with the old linear load). With stage 2 as the load, the input common mode 50 mV
-low or high and the peaks 2 LSB over the full scale gave 75.4 and 78.0 dB, and the run
-did not stop (make sh-range repeats this at every corner).
+voltage, so neither the decision nor amp1's error enters it. With the first-landing cells
+it reads 75.9, 74.2, 65.0 and 76.9 dB at tt, ss_cold, ss_hot and ff_hot (75.3, 73.8,
+65.0 and 86.5 dB with the old linear load). With stage 2 as the load, the input common
+mode 50 mV low or high and the peaks 2 LSB over the full scale gave 75.4 and 78.0 dB at
+tt, and the run did not stop (make sh-range repeats this at every corner).
 
 The residue bench prints the largest threshold violation of stage 1 (3.1 mV at tt). The
 start-up records are 20 rows, the fewest that can show the 16-cycle limit with four
-steady rows after it.
+steady rows after it. Started from VDD rather than 1.2 V, the ss_cold start-up takes 14
+cycles (16 before) and the stage-6 common mode is 176 mV off at cycle 4 (218 mV before).
 
-The SPEED toggle run holds its code at ss_cold, but at ff_hot the last two samples taken
-at 5 MS/s read 159 and 97 for 153 once the clock and SPEED are back at 20 MS/s. Their
-later stages convert after SPEED rises.
+With the first-landing cells the SPEED toggle run holds its code at ss_cold, but at
+ff_hot the last two samples taken at 5 MS/s read 159 and 97 for 153 once the clock and
+SPEED are back at 20 MS/s. Their later stages convert while VCB falls from 0.973 to
+0.91 V and the stage outputs' common mode dips to 0.36 V.
+
+Stops just after the rising clock edge
+--------------------------------------
+
+Three whole-converter runs stopped with "timestep too small, cause unrecorded" 0.5 to
+0.7 ns after a rising clock edge: the 64 levels at tt with the input common mode 50 mV
+above VCM (3.575 us), dc64_5 at ss_cold (8.90 us) and the near-Nyquist sine at ss_hot
+(1.326 us). In all three the last accepted time point falls in the middle of the P2EB
+rise, with P2E above the supply (1.145 V against 1.08 V at ss_cold).
+
+A restart deck of the tt case, with .ic on every node 9 ns before the stop, stops at the
+same instant after 17 s of CPU. At the last good point no node passes a rail by more
+than 0.13 V, and every device evaluated alone at those voltages returns finite currents
+and charges. The Newton iterates of the failing step, read in a debugger, show what goes
+wrong. The first iterate puts P2EB at 2.11 V and P2E at -0.09 V, because the 63 um PMOS
+of the P2EB driver is linearized in the middle of its edge over a 42 ps step. The six
+comparators clocked by P2EB (stages 2, 4 and 6) then take their tails to -1.5 V, their
+input-pair drains to -3.4 V and their latch nodes to +-21 V, and the fifth iterate
+reaches kilovolts. PSP has no voltage limiting, so a square root in xs3.xamp.xmcb
+returns the first NaN, and ngspice starts every shorter step from the NaN iterate. That
+is why the run cannot recover and reports only "node vdd is nan". No junction of a
+bootstrap loop takes part.
+
+The early-phase drivers had been sized for 0.5 pF. P1E and P2E carry about 40 fF
+(summing-node resets and wiring) and P1EB and P2EB 65 to 85 fF (comparator clocks and
+wiring), so each last inverter was about ten times its load and its own drain
+capacitance was most of the node. The chains now end in 2.8/7 um (P1E, P2E) and
+4.2/10.5 um (P1EB, P2EB) inverters. With the converter's clock loads and reltol 1e-5:
+
+======================  ============================  ============================
+Early phases            before (tt, ss_cold, ff_hot)  now (tt, ss_cold, ff_hot)
+======================  ============================  ============================
+P1E, P2E edges          39-42, 54-56, 34-35 ps        61-66, 87-93, 49-52 ps
+P1EB, P2EB edges        28-33, 39-43, 23-27 ps        62-75, 86-108, 48-61 ps
+P2EB overshoot          52, 96, 37 mV                 42, 52, 34 mV
+Lead (PE fall, P fall)  0.35, 0.41, 0.33 ns           0.45, 0.54, 0.40 ns
+======================  ============================  ============================
+
+The lighter chains are faster, so the early phase now rises about 0.1 ns ahead of its
+main phase and the lead is 0.40 to 0.70 ns (0.70 at ss_hot, 0.57 before). That gives
+the comparators more time before EN falls and takes at most 0.13 ns from each settling
+window. With the committed circuits and the new generator, the three runs finish: the
+tt case reads 0 LSB with both over-range levels right (76,134 Newton iterations, where
+the old generator needed 147,378 to reach the stop), dc64_5 at ss_cold reads 0 LSB
+with both ends right (132,614 iterations for the whole run, 157,728 to the stop before),
+and the sine at ss_hot reads 47.4 dB SINAD (75,261 iterations).
+
+The comparators' floating nodes carried the divergence and remain: the input-pair
+drains and the tail float between decisions, and the output-latch stack nodes sit up
+to 0.22 V above VDD at ss_cold.
+
+Flash thresholds
+----------------
+
+The flash_th bench finds each flash threshold at the flash input by bisection, seven
+decisions each to 2 mV, within 126 mV of the nominal threshold. It runs stage 6 with EN
+switching as in the converter, with EN held 5 ns past the decision, and with the
+termination references, and so the stage-6 common mode, moved 28 mV each way. The
+ladder's decoupling starts charged, because through the string it needs over a
+microsecond to settle. A first version without that read a 42 mV EN effect that was
+only the taps settling.
+
+=======================================  =====  =======  ======  ======
+Flash thresholds (mV)                    tt     ss_cold  ss_hot  ff_hot
+=======================================  =====  =======  ======  ======
+-250, 0, +250 mV with EN held            -266   -259     -258    -264
+                                         -0.9   -18.4    0.6     -0.9
+                                         266    259      258     264
+Largest move, EN switching               0.1    5.3      5.7     3.8
+Largest move, common mode +-28 mV        44     60       52      42
+=======================================  =====  =======  ======  ======
+
+EN switching is no longer a concern (R6). The common mode is (R14): the outer
+thresholds move 1.5 to 2.1 mV for each mV, because the differential-difference input
+pairs of aub_cmp run near weak inversion at a 0.55 V common mode.
 
 Open failures
 -------------
 
 These are met and not mended yet; each stands in signoff/pending with its figure.
 
-The dc64_5 run at ss_cold stops at 8.9 us with "timestep too small" and no node named.
-The same deck finishes at the other three corners, and dc64_20 finishes at ss_cold. The
-cause is not found yet.
+The flash thresholds move 1.5 to 2.1 mV for each mV of stage-6 common mode (Flash
+thresholds above), so the 15 mV row is missed at every corner.
 
 The stage-6 common mode settles 9 to 28 mV above 0.55 V, and from CMFB and stage-6 nodes
 at VDD it needs up to 13 cycles, so the R1 row (10 mV from cycle 4) is missed at every

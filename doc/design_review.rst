@@ -4,10 +4,13 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had taken no part
 in it and who worked concrete failing cases through it by hand. Each finding below
 keeps its failing case, its severity, the fix now in the design and the run that covers
-it. A second reading of the plan added the cases S1 and S2. The state column gives what
-the schematic runs of the sign-off configuration show (tt, ss_cold, ss_hot and ff_hot,
-and three mismatch seeds at tt): "open" means the run exists and its figure is not met
-yet, and "not built" means that the covering bench or part does not exist yet.
+it. A second reading of the plan added the cases S1 and S2. The converter as first
+landed was then read netlist by netlist against the plan, with short runs to confirm
+each case, and R11 to R20 come from that reading. The state column gives what the runs
+of the sign-off configuration show (tt, ss_cold, ss_hot and ff_hot, and three mismatch
+seeds at tt), with aub_amp1 and aub_fsw simulated from their extracted layout: "open"
+means the run exists and its figure is not met yet, and "not built" means that the
+covering bench or part does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -116,3 +119,92 @@ yet, and "not built" means that the covering bench or part does not exist yet.
        currents and reports the lowest gain and margins.
      - amp_ac
      - Fixed: lowest gain 52.9 dB, lowest margins 57.2 degrees (differential) and 86.2 degrees (common mode), at ff_hot
+   * - R11
+     - The power switches sat between the output devices and the outputs. Each turn-on
+       swung the PMOS drain from VDD to 0.63 V and pulled the CMFB node down 56 mV, and
+       the switches acted as accidental cascodes at ss_cold and were fully on at ff_hot
+       (52.9 dB, dc64_20 one code over).
+     - Blocks
+     - Every power switch sits between its device and the rail; the output PMOS is a
+       self-cascode; one amplifier cell (aub_amp1) serves every stage.
+     - amp_ac gain at balance and at +-0.49 V for every stage, both speeds and both
+       decisions, every corner; startup_cm6
+     - STATE_R11
+   * - R12
+     - VCB could fall only through a 1.8 uA replica against 0.6 pF and three CMFB resets a
+       half period, 40 mV a cycle from VDD, so the stage-6 common mode reached 0.55 V at
+       cycle 13.
+     - Blocks
+     - VCB comes from two output halves copied as a diode-connected replica (18 uA at tt)
+       on 5 pF, and each CMFB reset switch has a half-size dummy on the opposite clock.
+       The SPEED-switched mirror legs are pulled to VDD when off, so no bias node floats.
+     - startup from the CMFB and stage-6 nodes at 0 V and at VDD (rows startup and
+       startup_cm6); speed_toggle
+     - STATE_R12
+   * - R13
+     - amp1 stayed under the planned 62 dB, and at ff_hot 1/(A beta) of 0.49 % put a
+       0.31 LSB step at every stage-1 transition.
+     - Blocks
+     - Longer input pair and loads, self-cascode output PMOS, first stage at 270 uA.
+       The slewing current that the residue needs costs gain at the ends of the range at
+       1.08 V, so the 62 dB target is met at balance at tt and ss_cold only.
+     - amp_ac gain_end_db and gain_end_min_db; dc64_20 at every corner
+     - STATE_R13
+   * - R14
+     - The flash thresholds moved 1.2 to 1.7 mV for each mV of stage-6 common mode, 47 mV
+       for a 28 mV error at ss_cold, with no redundancy behind them.
+     - Costs margin
+     - R11 and R12 first, then the flash itself.
+     - flash_th with the stage-6 common mode moved by +-28 mV (row flash_shift)
+     - STATE_R14
+   * - R15
+     - Whole-converter runs at slow corners stopped with "timestep too small" 0.7 ns after
+       a rising clock edge (dc64_5 at ss_cold, a near-Nyquist sine at ss_hot).
+     - Blocks
+     - The early-phase drivers were ten times their load, so the first Newton iterate of
+       an edge put P2EB at 2.1 V and drove six comparators to kilovolts until a PSP square
+       root returned NaN (design notes, "Stops just after the rising clock edge"). The
+       chains now end in drivers sized for their 40 to 85 fF.
+     - dc64_5 at every corner; `make sine-corners`
+     - STATE_R15
+   * - R16
+     - The peak-residue rows read the sine's amplitude, not the redundancy: a comparator
+       error up to about 97 mV would not raise the peak.
+     - Costs margin
+     - The residue bench also prints the largest threshold violation of the stage-1
+       decisions.
+     - residue (rows threshold_miss and threshold_miss_mismatch, 100 mV)
+     - STATE_R16
+   * - R17
+     - amp_ac's common-mode margin passed an inverted loop (260 to 272 degrees at
+       ss_cold), the fixture gave every stage stage-1 switch sizes, and only d = +1 ran.
+     - Costs margin
+     - Margins are taken from the loop's own low-frequency phase, read where its gain
+       peaks, and a loop that starts more than 30 degrees off 0 fails the run. Each stage
+       has its own sub-DAC switches, and d = 0 runs beside d = +1.
+     - amp_ac; the tcltest case amp-inverted-loop
+     - STATE_R17
+   * - R18
+     - The leaf schematics had no wire loads, and sh_sfdr loaded the sampler with a
+       linear 25 fF.
+     - Costs margin
+     - aub_amp1 and aub_fsw are drawn and simulated from their extracted layout; the other
+       cells carry wire estimates; sh_sfdr drives the real stage 1.
+     - amp_ac, residue, sh_sfdr at every corner
+     - STATE_R18
+   * - R19
+     - A 64-level run cost 21 CPU minutes at 20 MS/s and 36 at 5 MS/s, and CI took 71 of
+       its 120 minutes.
+     - Blocks
+     - aub_fsw 12 to 9 devices, aub_cmp 23 to 21, one bench fixture, shorter start-up
+       runs, every converter bench printing its CPU seconds and Newton iterations.
+     - the README's CPU table and the clean-clone CI time
+     - STATE_R19
+   * - R20
+     - An input 2 LSB over the top of the range with its common mode 50 mV high stopped a
+       tt run, so the input common-mode range was under 50 mV on one side.
+     - Blocks
+     - The same driver fault as R15; no bootstrap junction takes part.
+     - sh_sfdr with the input common mode at VCM +-50 mV and the input up to 2 LSB over
+       the range; `make dc64-cm`
+     - STATE_R20

@@ -119,8 +119,8 @@ C {lab_pin.sym} 1320 -270 0 1 {name=l31 sig_type=std_logic lab=XFP}
 C {lab_pin.sym} 1320 -300 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {power switch at VDD, 6 mV at 7 uA} 1240 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -160 0 0 {name=MPAFP
-l=0.5u
-w=1.5u
+l=0.25u
+w=0.75u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -131,8 +131,8 @@ C {lab_pin.sym} 1320 -130 0 1 {name=l35 sig_type=std_logic lab=WFP}
 C {lab_pin.sym} 1320 -160 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {self-cascode rail side, 1/6 of MPB} 1240 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -20 0 0 {name=MPBFP
-l=0.5u
-w=9u
+l=0.25u
+w=4.5u
 ng=6
 m=1
 model=sg13_lv_pmos
@@ -141,7 +141,7 @@ C {lab_pin.sym} 1320 -50 0 1 {name=l37 sig_type=std_logic lab=WFP}
 C {lab_pin.sym} 1280 -20 0 0 {name=l38 sig_type=std_logic lab=VFBG}
 C {lab_pin.sym} 1320 10 0 1 {name=l39 sig_type=std_logic lab=OFP}
 C {lab_pin.sym} 1320 -20 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {CMFB source, wide for headroom at 0.8 V out} 1240 30 0 0 0.2 0.2 {}
+T {CMFB source, 0.25u: a quarter of the gate charge on VFB} 1240 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=MNFP
 l=0.5u
 w=8u
@@ -192,8 +192,8 @@ C {lab_pin.sym} 1740 -270 0 1 {name=l55 sig_type=std_logic lab=XSP}
 C {lab_pin.sym} 1740 -300 0 1 {name=l56 sig_type=std_logic lab=VDD}
 T {power switch at VDD, 6 mV at 7 uA} 1660 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -160 0 0 {name=MPASP
-l=0.5u
-w=1.5u
+l=0.25u
+w=0.75u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -204,8 +204,8 @@ C {lab_pin.sym} 1740 -130 0 1 {name=l59 sig_type=std_logic lab=WSP}
 C {lab_pin.sym} 1740 -160 0 1 {name=l60 sig_type=std_logic lab=VDD}
 T {self-cascode rail side, 1/6 of MPB} 1660 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -20 0 0 {name=MPBSP
-l=0.5u
-w=9u
+l=0.25u
+w=4.5u
 ng=6
 m=1
 model=sg13_lv_pmos
@@ -214,7 +214,7 @@ C {lab_pin.sym} 1740 -50 0 1 {name=l61 sig_type=std_logic lab=WSP}
 C {lab_pin.sym} 1700 -20 0 0 {name=l62 sig_type=std_logic lab=VFBG}
 C {lab_pin.sym} 1740 10 0 1 {name=l63 sig_type=std_logic lab=OSP}
 C {lab_pin.sym} 1740 -20 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {CMFB source, wide for headroom at 0.8 V out} 1660 30 0 0 0.2 0.2 {}
+T {CMFB source, 0.25u: a quarter of the gate charge on VFB} 1660 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 120 0 0 {name=MNSP
 l=0.5u
 w=8u
@@ -265,8 +265,8 @@ C {lab_pin.sym} 2160 -270 0 1 {name=l79 sig_type=std_logic lab=XFN}
 C {lab_pin.sym} 2160 -300 0 1 {name=l80 sig_type=std_logic lab=VDD}
 T {power switch at VDD, 6 mV at 7 uA} 2080 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -160 0 0 {name=MPAFN
-l=0.5u
-w=1.5u
+l=0.25u
+w=0.75u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -277,8 +277,8 @@ C {lab_pin.sym} 2160 -130 0 1 {name=l83 sig_type=std_logic lab=WFN}
 C {lab_pin.sym} 2160 -160 0 1 {name=l84 sig_type=std_logic lab=VDD}
 T {self-cascode rail side, 1/6 of MPB} 2080 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -20 0 0 {name=MPBFN
-l=0.5u
-w=9u
+l=0.25u
+w=4.5u
 ng=6
 m=1
 model=sg13_lv_pmos
@@ -287,7 +287,7 @@ C {lab_pin.sym} 2160 -50 0 1 {name=l85 sig_type=std_logic lab=WFN}
 C {lab_pin.sym} 2120 -20 0 0 {name=l86 sig_type=std_logic lab=VFBG}
 C {lab_pin.sym} 2160 10 0 1 {name=l87 sig_type=std_logic lab=OFN}
 C {lab_pin.sym} 2160 -20 0 1 {name=l88 sig_type=std_logic lab=VDD}
-T {CMFB source, wide for headroom at 0.8 V out} 2080 30 0 0 0.2 0.2 {}
+T {CMFB source, 0.25u: a quarter of the gate charge on VFB} 2080 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 120 0 0 {name=MNFN
 l=0.5u
 w=8u
@@ -338,8 +338,8 @@ C {lab_pin.sym} 2580 -270 0 1 {name=l103 sig_type=std_logic lab=XSN}
 C {lab_pin.sym} 2580 -300 0 1 {name=l104 sig_type=std_logic lab=VDD}
 T {power switch at VDD, 6 mV at 7 uA} 2500 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -160 0 0 {name=MPASN
-l=0.5u
-w=1.5u
+l=0.25u
+w=0.75u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -350,8 +350,8 @@ C {lab_pin.sym} 2580 -130 0 1 {name=l107 sig_type=std_logic lab=WSN}
 C {lab_pin.sym} 2580 -160 0 1 {name=l108 sig_type=std_logic lab=VDD}
 T {self-cascode rail side, 1/6 of MPB} 2500 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -20 0 0 {name=MPBSN
-l=0.5u
-w=9u
+l=0.25u
+w=4.5u
 ng=6
 m=1
 model=sg13_lv_pmos
@@ -360,7 +360,7 @@ C {lab_pin.sym} 2580 -50 0 1 {name=l109 sig_type=std_logic lab=WSN}
 C {lab_pin.sym} 2540 -20 0 0 {name=l110 sig_type=std_logic lab=VFBG}
 C {lab_pin.sym} 2580 10 0 1 {name=l111 sig_type=std_logic lab=OSN}
 C {lab_pin.sym} 2580 -20 0 1 {name=l112 sig_type=std_logic lab=VDD}
-T {CMFB source, wide for headroom at 0.8 V out} 2500 30 0 0 0.2 0.2 {}
+T {CMFB source, 0.25u: a quarter of the gate charge on VFB} 2500 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 120 0 0 {name=MNSN
 l=0.5u
 w=8u
@@ -474,3 +474,12 @@ C {lab_pin.sym} 1940 670 0 0 {name=l150 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1980 700 0 1 {name=l151 sig_type=std_logic lab=VFB}
 C {lab_pin.sym} 1980 670 0 1 {name=l152 sig_type=std_logic lab=VCB}
 T {half-size dummy takes the reset charge back} 1900 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 670 0 0 {name=CKICK
+model=cap_cmim
+w=1.915u
+l=1.915u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2200 640 0 1 {name=l153 sig_type=std_logic lab=VFB}
+C {lab_pin.sym} 2200 700 0 1 {name=l154 sig_type=std_logic lab=ENB}
+T {5.5 fF: cancels the PMOS sources rising at turn-on} 2140 720 0 0 0.2 0.2 {}

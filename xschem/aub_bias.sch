@@ -272,8 +272,8 @@ C {lab_pin.sym} 460 410 0 1 {name=l83 sig_type=std_logic lab=RX}
 C {lab_pin.sym} 460 380 0 1 {name=l84 sig_type=std_logic lab=VDD}
 T {power switches, held on} 380 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 520 0 0 {name=MRPA
-l=0.5u
-w=3u
+l=0.25u
+w=1.5u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -284,8 +284,8 @@ C {lab_pin.sym} 460 550 0 1 {name=l87 sig_type=std_logic lab=RW}
 C {lab_pin.sym} 460 520 0 1 {name=l88 sig_type=std_logic lab=VDD}
 T {rail-side self-cascode} 380 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 660 0 0 {name=MRPB
-l=0.5u
-w=18u
+l=0.25u
+w=9u
 ng=12
 m=1
 model=sg13_lv_pmos

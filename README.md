@@ -61,28 +61,34 @@ Figures still unmet, and parts not built yet, are listed in signoff/pending.
 |---|---|
 | ngspice 45 with the IHP SG13G2 models ($PDK_ROOT/ihp-sg13g2) | every bench |
 | xschem | netlists the leaf cells (`make netlist`) |
+| Magic | draws aub_amp1 and aub_fsw (`make layout`) |
+| KLayout | draws the layout plot (`make layout-plot`); signoff runs the kit's DRC with it |
 | Verilator (through `ngspice vlnggen`) | builds the correction logic for d_cosim |
 | tclsh 8.6 with tcltest | measurement scripts and their tests |
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 
-`.ci/run` checks for each of these and for Icarus, Yosys, Magic, KLayout and OpenROAD (used by later parts), installs the Debian packages it needs, builds everything and runs `make test`.
+`.ci/run` checks for each of these and for Icarus, Yosys, Netgen and OpenROAD (used by signoff and by later parts), installs the Debian packages it needs, builds everything and runs `make test`.
 
 ## Blocks
 
 | Cell | Kind | Ports | Job |
 |---|---|---|---|
 | aub_bsw | xschem | VDD VSS CK CKB VI VO | bootstrapped input switch |
-| aub_fsw | xschem | VDD VSS CK CKB A B | small bootstrapped switch for nodes between 0.30 and 0.80 V |
-| aub_cmp | xschem | VDD VSS CK INP INN REFP REFN OUTP OUTN | StrongARM comparator with differential-difference input and output latch |
-| aub_amp1, aub_amp2, aub_amp3 | xschem | VDD VSS INP INN OFP OFN OSP OSN EN ENB VCB IB VFB VFBG | switched opamps of stage 1, stage 2 and stages 3 to 6 |
+| aub_fsw | xschem, drawn | VDD VSS CK CKB A B | small bootstrapped switch for nodes between 0.30 and 0.80 V (9 MOS) |
+| aub_cmp | xschem | VDD VSS CK INP INN REFP REFN OUTP OUTN | StrongARM comparator with differential-difference input; it holds its decision while CK is high |
+| aub_amp1 | xschem, drawn | VDD VSS INP INN OFP OFN OSP OSN EN ENB VCB IB VFB VFBG | switched opamp of every stage |
 | aub_clkgen | xschem | VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB | non-overlapping phases with early phases and drivers |
-| aub_bias | xschem | VDD VSS IBIAS SPEED IB1 IB2 IB3 VCB VCMI | bias from the bench current, SPEED-switched |
+| aub_bias | xschem | VDD VSS IBIAS SPEED IB1 IB2 IB3 VCB VCMI | bias from the bench current, SPEED-switched, with the VCB replica |
 | aub_ladder | xschem | VREFP VREFN T1 .. T7 | rppd threshold ladder with MIM decoupling |
 | aub_stage_s1, aub_stage_s2, aub_stage_s3 | SPICE (spice/aub_stage.spice) | see the file | one 1.5-bit stage each |
 | aub_flash2 | SPICE (spice/aub_flash2.spice) | see the file | 2-bit flash and stage 6's termination |
 | aubpipe | SPICE (spice/aubpipe.spice) | VDD VSS VINP VINN VCM VREFP VREFN IBIAS CLK SPEED D0..D14 | the converter |
 | aub_correct | SystemVerilog (rtl/) | clk rst_n raw[14:0] code[7:0] valid | alignment and correction |
 
-The amplifiers' ports differ from the plan. CMR is gone, because the split-capacitor CMFB takes its reference from the voltages that the next stage forces on the output halves and needs only VCB. VFB (the CMFB capacitors' node) and VFBG (the output PMOS gates) are one node in use and are tied in the stage, but they are separate ports so that amp_ac can break the common-mode loop there. Stage 6's flash carries 100 fF on each output in place of a stage 7, because amp3's phase margin needs the load it was sized for.
+Every stage uses the same amplifier, aub_amp1. Stages 2 to 6 first had smaller copies (aub_amp2 and aub_amp3), but once the output stage was sized to slew the worst step they came out equal to amp1, so one cell serves all six and its drawn layout is simulated in every stage. The amplifier's ports differ from the plan. CMR is gone, because the split-capacitor CMFB takes its reference from the voltages that the next stage forces on the output halves and needs only VCB. VFB (the CMFB capacitors' node) and VFBG (the output PMOS gates) are one node in use and are tied in the stage, but they are separate ports so that amp_ac can break the common-mode loop there. Stage 6's flash carries 100 fF on each output in place of a stage 7, because the amplifier's phase margin needs the load it was sized for.
+
+aub_amp1 and aub_fsw are drawn by layout/aub_amp1.tcl (Magic, with the kit's device generators) and simulated in every converter bench from their layout, extracted with capacitance only. Their own configuration, signoff/aub_amp1.toml, checks DRC and LVS and holds the amplifier's gain on its extracted layout alone.
+
+![aub_amp1 layout](doc/aub_amp1_layout.png)
 
 The decision bits are D(2j-2) = LO and D(2j-1) = HI of stage j (input above -Vref/4 and above +Vref/4), and D12..D14 the flash thermometer (above -250, 0 and +250 mV). The output code is offset binary, 127 to 128 at 0 V, and each code appears on the rising edge of CLK 5.5 clock periods after the falling edge that ends its sample.
