@@ -271,11 +271,13 @@ A row wires into the channel beside it on Metal3 tracks, and Metal4 spines join 
 tracks of a net. From the bottom come the two join switches, the output halves FP, FN,
 SN and SP (P and N alternating, every second row mirrored), the diode and cross-coupled
 loads, the input pair in two common-centroid rows with a dummy at each end, the tail
-with the VCB switch and its dummy in their own n-well, and the four CMFB capacitors over
-a VSS shield on Metal4. AP and AN run on spines of equal length mirrored about the
-centre, and EN and ENB pass VFB at equal distance. The cell is 36.6 um by 138.7 um
-(5072 um2). `make layout` writes build/layout/aub_amp1.gds, and `make layout-plot` draws
-doc/aub_amp1_layout.png from it.
+with the VCB switch and its dummy in their own n-well and the kick capacitor XCKICK
+(VFB to ENB) between them, and the four CMFB capacitors over a VSS shield on Metal4.
+XCKICK wires up into the channel that already holds the VFB, EN and ENB tracks. AP and
+AN run on spines of equal length mirrored about the centre. The ENB spine lies 0.115 um
+farther from VFB than the EN spine, so that with the kick capacitor's wiring both couple
+equally to VFB. The cell is 36.6 um by 139.4 um (5095 um2). `make layout` writes
+build/layout/aub_amp1.gds, and `make layout-plot` draws doc/aub_amp1_layout.png from it.
 
 The devices have their sizes for slewing at ss_cold. Each input device is four units of
 6 fingers (3.5 um by 0.25 um each), two in each row of the pair, the tail has 12 fingers,
@@ -288,18 +290,18 @@ channels of aub_amp1 use a 0.63 um track pitch (aub_fsw keeps 0.42 um), which to
 6 fF off each of AP, AN and T.
 
 The figures below come from the extracted layout at the present sizes, in the run of
-`signoff run signoff/aub_amp1.toml` that passed (DRC clean, LVS matched with 57 devices
+`signoff run signoff/aub_amp1.toml` that passed (DRC clean, LVS matched with 58 devices
 and 14 ports, the CMFB capacitor fault caught by LVS). The schematic column comes from
 `signoff sim --schematic` of the same bench. The open-loop gain of amp1_ac changes by at
-most 0.22 dB on the extracted layout:
+most 0.23 dB on the extracted layout:
 
 ======== ========= =========
 Corner   Schematic Extracted
 ======== ========= =========
-tt       61.24 dB  61.10 dB
-ss_cold  65.96 dB  65.87 dB
-ss_hot   60.26 dB  60.12 dB
-ff_hot   58.71 dB  58.49 dB
+tt       60.39 dB  60.24 dB
+ss_cold  64.67 dB  64.59 dB
+ss_hot   59.27 dB  59.13 dB
+ff_hot   58.04 dB  57.81 dB
 ======== ========= =========
 
 The extracted wiring of the sensitive nets (`signoff extract`), summed over all of their
@@ -309,10 +311,10 @@ pair, between the drain and source columns of the same fingers.
 ===== ======== ===========================================================
 Net   Wiring   Largest parts
 ===== ======== ===========================================================
-AP    59.2 fF  24.2 fF to T, 20.6 fF to VSS, 5.2 fF to AN
-AN    58.4 fF  23.8 fF to T, 20.5 fF to VSS, 5.2 fF to AP
-T     88.4 fF  11.8 fF to VDD, 10.9 fF to INN, 10.8 fF to INP
-VFB   27.3 fF  16.8 fF to VSS, 2.5 fF to VCB, 2.4 fF to EN and 2.4 fF to ENB
+AP    58.8 fF  24.2 fF to T, 20.7 fF to VSS, 5.2 fF to AN
+AN    58.1 fF  23.8 fF to T, 20.5 fF to VSS, 5.2 fF to AP
+T     88.7 fF  12.0 fF to VDD, 10.9 fF to INN, 10.8 fF to INP
+VFB   28.2 fF  17.5 fF to VSS, 3.0 fF to VCB, 2.19 fF to EN and 2.19 fF to ENB
 ===== ======== ===========================================================
 
 The kit's MOS generator, with the gate contact on one side only, leaves 0.22 um of pSD
@@ -323,7 +325,10 @@ gate_to_polycont 0.36). Full-length vias on wide source and drain columns came w
 0.15 um of the Metal2 gate bar (M2.b), so they now cover 60 % of the column on the side
 away from the gate. The via tabs on a multi-finger gate bar left 0.20 um notches beside
 the gate stub, which the stub now covers, and columns narrower than 0.8 um get a Metal1
-patch for M1.d.
+patch for M1.d. The generator centres a width on a 0.01 um grid, so the 0.375 um fingers
+of MPA are generated 0.38 um wide and the script cuts 5 nm of diffusion off the side away
+from the gate contact. The generator draws XCKICK 1.92 um square, and LVS accepts it
+against the schematic's 1.915 um.
 
 Bench fixture and run cost
 --------------------------

@@ -61,10 +61,23 @@ proc mos {name type w l nf d g s b flip} {
         # within M1.b and V1.b of the diffusion contacts: move the ring and contact out.
         # Vias on wide columns stop short of the gate bar, which they would pass within M2.b.
         set anchor [expr {$w < 0.8 ? 100 : ($flip ? "-60" : "+60")}]
-        set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf guard 1 \
+        # The generator centres the width on a 0.01 um grid: a width on the 0.005 grid is
+        # drawn 0.005 wider, and that strip of diffusion is cut off the side away from the gate contact.
+        set wg [expr {ceil($w * 100 - 1e-6) / 100.0}]
+        set cell [magic::gencell_makecell sg13g2::$type w $wg l $l nf $nf guard 1 \
                       conn_gates 1 topc [expr {1 - $flip}] botc $flip \
                       diff_gate_space 0.17 gate_to_polycont 0.36 viasrc $anchor viadrn $anchor]
-        set diff [measure $cell [expr {$type eq "sg13_lv_pmos" ? "pdiff,pdc" : "ndiff,ndc"}]]
+        set layers [expr {$type eq "sg13_lv_pmos" ? "pdiff,pdc" : "ndiff,ndc"}]
+        set diff [measure $cell $layers]
+        if {$wg - $w > 0.001} {
+            lassign $diff dx0 dy0 dx1 dy1
+            set ycut [expr {$flip ? $dy1 - ($wg - $w) : $dy0 + ($wg - $w)}]
+            box values [format %.3fum $dx0] [format %.3fum [expr {$flip ? $ycut : $dy0}]] \
+                [format %.3fum $dx1] [format %.3fum [expr {$flip ? $dy1 : $ycut}]]
+            erase [lindex [split $layers ,] 0]
+            erase [lindex [split $layers ,] 1]
+            set diff [measure $cell $layers]
+        }
         set gate [measure $cell pc]
         set ring [measure $cell m1]
         load $cell
@@ -447,8 +460,8 @@ proc half {h a flip} {
     global n p
     return [list \
         [mos XMPS$h $p 2 0.13 2 X$h ENB VDD VDD $flip] \
-        [mos XMPA$h $p 0.75 0.5 2 W$h VFBG X$h VDD $flip] \
-        [mos XMPB$h $p 1.5 0.5 6 O$h VFBG W$h VDD $flip] \
+        [mos XMPA$h $p 0.375 0.25 2 W$h VFBG X$h VDD $flip] \
+        [mos XMPB$h $p 0.75 0.25 6 O$h VFBG W$h VDD $flip] \
         [mos XMN$h $n 2 0.5 4 O$h $a Y$h VSS $flip] \
         [mos XMB$h $n 0.4 0.5 4 Y$h $a Z$h VSS $flip] \
         [mos XMNS$h $n 2 0.13 1 Z$h EN VSS VSS $flip]]
@@ -493,10 +506,12 @@ lappend rows [list \
 lappend rows [pair B {2 1 1 2}]
 lappend rows [pair A {1 2 2 1}]
 
-# tail, and the VCB reset switch with its dummy in their own well
+# tail, and the VCB reset switch and its dummy with the kick capacitor (top plate VFB,
+# bottom plate ENB) between them, wired up into the channel of VFB, EN and ENB
 lappend rows [list \
     [mos XMT $p 6 0.5 12 VDD IB T VDD 0] \
     [mos XMCB $p 2 0.5 1 VFB EN VCB VCB 0] \
+    [caps kick_cap up ENB "" {XCKICK 1.915 VFB}] \
     [mos XMCD $p 1 0.5 1 VFB ENB VFB VCB 0]]
 
 # CMFB capacitors over a VSS shield, P and N common centroid
@@ -504,9 +519,10 @@ lappend rows [list [caps cmfb_caps down VFB VSS {XCFP 5.89 OFP} {XCFN 5.89 OFN} 
 
 set ports {VDD VSS INP INN OFP OFN OSP OSN EN ENB VCB IB VFB VFBG}
 # AP and AN mirrored about the centre and drawn over the same length, EN and ENB at
-# equal distance from VFB, each output under its capacitor. VSS keeps clear of AP, AN
-# and T, and VDD lies on XJP's VDD exit.
-set spines {AP -0.9 AN 0.9 INP -1.35 INN 1.35 T 0 VSS -5.85 VDD -7.32 VFB 5.4 EN 4.95 ENB 5.85
+# the same coupling to VFB (ENB lies 0.115 um farther out, for the wiring of the kick
+# capacitor), each output under its capacitor. VSS keeps clear of AP, AN and T, and VDD
+# lies on XJP's VDD exit.
+set spines {AP -0.9 AN 0.9 INP -1.35 INN 1.35 T 0 VSS -5.85 VDD -7.32 VFB 7.045 EN 6.545 ENB 7.66
     OFP -10.935 OFN -3.645 OSN 3.645 OSP 10.935}
 build aub_amp1 $rows $spines {{AP AN} {INP INN} {EN ENB}} $ports
 
