@@ -452,6 +452,29 @@ EN switching is no longer a concern (R6). The common mode is (R14): the outer
 thresholds move 1.5 to 2.1 mV for each mV, because the differential-difference input
 pairs of aub_cmp run near weak inversion at a 0.55 V common mode.
 
+Crossed corners
+---------------
+
+Each block's short bench ran once at five crossings of the specification's ranges,
+outside CI, with `signoff sim` on a scratch configuration that adds these corners to the
+locked ones. The run used an earlier sizing of the amplifier (0.5 um output PMOS, no
+kick capacitor), extracted, and the schematic of every other cell.
+
+============================== ======== ======== ======= ========
+Corner                         gain_db  pm_min   err_pct sfdr_db
+============================== ======== ======== ======= ========
+ff, 1.08 V, 85 C, bcs          57.7     53.5     0.45    62.0
+ff, 1.08 V, 27 C, bcs          59.3     55.5     0.31    68.9
+ss, 1.32 V, 27 C, wcs          63.4     61.4     0.24    62.5
+ss, 1.08 V, -40 C, bcs         65.3     66.1     0.17    52.9
+ff, 1.32 V, 85 C, wcs          58.8     54.0     0.32    68.5
+============================== ======== ======== ======= ========
+
+Slow transistors with fast passives at -40 C take the sampler to 52.9 dB, under its
+58 dB row, and the locked slow corners now miss it too (see the sampler in Open
+failures). The flash bench did not finish at the crossings. Both stand in
+signoff/pending.
+
 Open failures
 -------------
 
@@ -460,16 +483,21 @@ These are met and not mended yet; each stands in signoff/pending with its figure
 The flash thresholds move 1.5 to 2.1 mV for each mV of stage-6 common mode (Flash
 thresholds above), so the 15 mV row is missed at every corner.
 
-The stage-6 common mode settles 9 to 28 mV above 0.55 V, and from CMFB and stage-6 nodes
-at VDD it needs up to 13 cycles, so the R1 row (10 mV from cycle 4) is missed at every
-corner. The amplifiers' own bench showed 5 to 17 mV of turn-on charge on the CMFB node,
-and the chain of stages adds its slow convergence, since each stage averages its own
-reference with the next stage's common mode.
+The stage-6 common mode now settles high, 52.7 mV at tt and 64.6 mV at ss_cold, although
+start-up itself takes 7 and 8 cycles. The kick capacitor was sized on stage 1 in the
+residue bench, where it left the common mode within 11 mV, and in the whole pipe each
+stage averages its own reference with the next stage's common mode, so the correction
+adds up along the pipe.
 
-With mismatch, one of three seeds puts the peak stage-1 residue of the -0.5 dBFS sine at
-0.455 V. The signal peak alone gives 0.444 V there, so twice amp1's input offset decides
-the row rather than the comparators' skew that it was written for.
+The sampler's held samples on the real stage 1 read 55.2 dB at ss_cold and 53.8 dB at
+ss_hot (third harmonic), where the same bench read 74.2 and 65.0 dB with the
+first-landing stage. The present stage has a larger input pair and a different bias,
+and the cause is not found yet.
 
-At ff_hot one of the 64 levels reads a code high and another a code low (1.016 LSB), the
-case that the review's finding R2 describes; amp1's gain is 52.9 dB there, under the
-62 dB target.
+At ff_hot the 64 levels read 1.016 LSB, and at tt exactly 1.0 LSB: the extracted
+amplifier holds 57.8 to 60.2 dB, under the 62 dB target, and every level error is a
+single code.
+
+amp_ac at ss_cold loses five of its 32 operating points: gmin and source stepping
+fail and the transient operating point stops with "timestep too small", which voids the
+run. The same bench converged at ss_cold on the amplifier before its last resize.

@@ -129,7 +129,7 @@ covering bench or part does not exist yet.
        self-cascode; one amplifier cell (aub_amp1) serves every stage.
      - amp_ac gain at balance and at +-0.49 V for every stage, both speeds and both
        decisions, every corner; startup_cm6
-     - STATE_R11
+     - Open: the switches sit at the rails and the 64 levels read 1.0, 0.91, 0.95 and 1.02 LSB (tt, ss_cold, ss_hot, ff_hot), against 3.0 LSB at ff_hot before the common-mode fix
    * - R12
      - VCB could fall only through a 1.8 uA replica against 0.6 pF and three CMFB resets a
        half period, 40 mV a cycle from VDD, so the stage-6 common mode reached 0.55 V at
@@ -140,7 +140,7 @@ covering bench or part does not exist yet.
        The SPEED-switched mirror legs are pulled to VDD when off, so no bias node floats.
      - startup from the CMFB and stage-6 nodes at 0 V and at VDD (rows startup and
        startup_cm6); speed_toggle
-     - STATE_R12
+     - Open: start-up takes 7 cycles at tt and 8 at ss_cold from 0 V and from VDD, but the stage-6 common mode settles high, 52.7 mV at tt and 64.6 mV at ss_cold (startup_cm6), where the first landing read 41 and 176 mV
    * - R13
      - amp1 stayed under the planned 62 dB, and at ff_hot 1/(A beta) of 0.49 % put a
        0.31 LSB step at every stage-1 transition.
@@ -149,14 +149,14 @@ covering bench or part does not exist yet.
        The slewing current that the residue needs costs gain at the ends of the range at
        1.08 V, so the 62 dB target is met at balance at tt and ss_cold only.
      - amp_ac gain_end_db and gain_end_min_db; dc64_20 at every corner
-     - STATE_R13
+     - Open as a target: the extracted amplifier holds 57.8 to 60.2 dB at balance and 54.0 dB at +-0.49 V at ss_hot, under the 62 dB target, and dc64_20 reads 1.02 LSB at ff_hot
    * - R14
      - The flash thresholds moved 1.2 to 1.7 mV for each mV of stage-6 common mode, 47 mV
        for a 28 mV error at ss_cold, with no redundancy behind them.
      - Costs margin
      - R11 and R12 first, then the flash itself.
      - flash_th with the stage-6 common mode moved by +-28 mV (row flash_shift)
-     - STATE_R14
+     - Open: flash_shift reads 42 to 60 mV at the four corners (first-landing amplifiers), from the differential-difference comparator's 1.5 to 2.1 mV per mV of common mode
    * - R15
      - Whole-converter runs at slow corners stopped with "timestep too small" 0.7 ns after
        a rising clock edge (dc64_5 at ss_cold, a near-Nyquist sine at ss_hot).
@@ -166,7 +166,7 @@ covering bench or part does not exist yet.
        root returned NaN (design notes, "Stops just after the rising clock edge"). The
        chains now end in drivers sized for their 40 to 85 fF.
      - dc64_5 at every corner; `make sine-corners`
-     - STATE_R15
+     - Fixed: with the resized drivers, dc64_5 at ss_cold and the near-Nyquist sine at ss_hot run through on the first-landing circuit (0 LSB and 47.4 dB). In the clean-clone run on the present circuit dc64_5 reads 0, 0, 0 and 1.0 LSB (tt, ss_cold, ss_hot, ff_hot) with both over-range levels exact
    * - R16
      - The peak-residue rows read the sine's amplitude, not the redundancy: a comparator
        error up to about 97 mV would not raise the peak.
@@ -174,7 +174,7 @@ covering bench or part does not exist yet.
      - The residue bench also prints the largest threshold violation of the stage-1
        decisions.
      - residue (rows threshold_miss and threshold_miss_mismatch, 100 mV)
-     - STATE_R16
+     - Met at the four corners: the largest violation is 0 to 3.1 mV. With mismatch (three seeds at tt) it is 21.2, 21.2 and 0 mV
    * - R17
      - amp_ac's common-mode margin passed an inverted loop (260 to 272 degrees at
        ss_cold), the fixture gave every stage stage-1 switch sizes, and only d = +1 ran.
@@ -183,7 +183,7 @@ covering bench or part does not exist yet.
        peaks, and a loop that starts more than 30 degrees off 0 fails the run. Each stage
        has its own sub-DAC switches, and d = 0 runs beside d = +1.
      - amp_ac; the tcltest case amp-inverted-loop
-     - STATE_R17
+     - Fixed: the inverted-loop case fails as it must; the lowest margins are 53.6 degrees (differential, ff_hot) and 89.3 degrees (common mode). The amp_ac run at ss_cold lost four of its operating points ("timestep too small" in the transient operating point), so that corner has no value
    * - R18
      - The leaf schematics had no wire loads, and sh_sfdr loaded the sampler with a
        linear 25 fF.
@@ -191,7 +191,7 @@ covering bench or part does not exist yet.
      - aub_amp1 and aub_fsw are drawn and simulated from their extracted layout; the other
        cells carry wire estimates; sh_sfdr drives the real stage 1.
      - amp_ac, residue, sh_sfdr at every corner
-     - STATE_R18
+     - Covered: amp_ac and residue run on the extracted aub_amp1 and aub_fsw. sh_sfdr on the real stage 1 reads 63.8, 55.2, 53.8 and 67.0 dB (tt, ss_cold, ss_hot, ff_hot), under the 58 dB row at the slow corners, where the first-landing stage read 74.2 and 65.0 dB; the cause is not found yet
    * - R19
      - A 64-level run cost 21 CPU minutes at 20 MS/s and 36 at 5 MS/s, and CI took 71 of
        its 120 minutes.
@@ -199,7 +199,7 @@ covering bench or part does not exist yet.
      - aub_fsw 12 to 9 devices, aub_cmp 23 to 21, one bench fixture, shorter start-up
        runs, every converter bench printing its CPU seconds and Newton iterations.
      - the README's CPU table and the clean-clone CI time
-     - STATE_R19
+     - Open: a 64-level run takes about 1,900 CPU seconds at 20 MS/s and 3,200 to 3,500 at 5 MS/s on the extracted amplifier, and the clean-clone CI run was still in its mismatch samples after 90 minutes on eight cores (other runs shared the machine)
    * - R20
      - An input 2 LSB over the top of the range with its common mode 50 mV high stopped a
        tt run, so the input common-mode range was under 50 mV on one side.
@@ -207,4 +207,4 @@ covering bench or part does not exist yet.
      - The same driver fault as R15; no bootstrap junction takes part.
      - sh_sfdr with the input common mode at VCM +-50 mV and the input up to 2 LSB over
        the range; `make dc64-cm`
-     - STATE_R20
+     - Fixed with R15: the 64 levels with the common mode 50 mV high read 0 LSB at tt on the first-landing circuit. The sh_sfdr runs at VCM +-50 mV and `make dc64-cm` have not been run on the present circuit
