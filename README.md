@@ -17,7 +17,7 @@ Every amplifier is a switched opamp. Its output stage is off while its stage sam
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit bf2b260 (`signoff run signoff/aubpipe.toml`), with the correction logic in the loop through d_cosim. aub_amp1 and aub_fsw are simulated from their extracted layout (capacitance only) in every bench, so every figure that involves them is an extracted one; every other cell is its schematic with estimated wire loads. Transient runs are noiseless. Figures in bold miss their limit or target and are listed in signoff/pending. The clean-clone run had not reached the mismatch samples, the flash thresholds and the SPEED toggle when these notes were written. The mismatch figures below are from a `signoff sim` run of the same commit, and the flash and toggle figures from runs on the first-landing amplifiers.
+The figures below come from the clean-clone run of `.ci/run` at commit bf2b260 (`signoff run signoff/aubpipe.toml`), with the correction logic in the loop through d_cosim. aub_amp1 and aub_fsw are simulated from their extracted layout (capacitance only) in every bench, so every figure that involves them is an extracted one; every other cell is its schematic with estimated wire loads. Transient runs are noiseless. Figures in bold miss their limit or target and are listed in signoff/pending. The clean-clone run had not reached the mismatch samples, the flash thresholds and the SPEED toggle when these notes were written. The mismatch and toggle figures below are from `signoff sim` runs of the same commit, and the flash figures from runs on the first-landing amplifiers.
 
 | Row (bench.figure) | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -30,20 +30,20 @@ The figures below come from the clean-clone run of `.ci/run` at commit bf2b260 (
 | Peak stage-1 residue (residue.residue_peak_v), extracted | <= 0.45 V | 0.436 | 0.430 | 0.426 | 0.438 |
 | Stage-1 threshold violation (residue.threshold_miss_mv), extracted | <= 100 mV | 0.0 | 0.0 | 0.0 | 3.1 |
 | Sampler SFDR (sh_sfdr.sfdr_db) | >= 58 dB | 63.8 | **55.2** | **53.8** | 67.0 |
-| Flash threshold shift (flash_th.shift_mv) | <= 15 mV |  |  |  |  |
+| Flash threshold shift (flash_th.shift_mv), first-landing amplifiers | <= 15 mV | **44.3** | **59.8** | **52.1** | **41.6** |
 | 64 levels at 20 MS/s (dc64_20.err_lsb) | <= 1 LSB | 1 | 0.906 | 0.953 | **1.02** |
 | Over-range levels, 20 MS/s (dc64_20.overrange_miss) | 0 | 0 | 0 | 0 | 0 |
 | 64 levels at 5 MS/s (dc64_5.err_lsb) | <= 1 LSB | 0 | 0 | 0 | 1 |
 | Over-range levels, 5 MS/s (dc64_5.overrange_miss) | 0 | 0 | 0 | 0 | 0 |
-| Start-up (startup.cycles) | <= 16 cycles | 7 | 8 | **no value** | **no value** |
-| Stage-6 common mode from cycle 4 (startup.cm6_err_mv) | <= 10 mV | **53** | **65** | **no value** | **no value** |
-| SPEED toggle (speed_toggle.cycles) | <= 4 cycles |  |  |  |  |
+| Start-up (startup.cycles) | <= 16 cycles | 7 | 8 | 7 | not finished |
+| Stage-6 common mode from cycle 4 (startup.cm6_err_mv) | <= 10 mV | **53** | **65** | **60** | not finished |
+| SPEED toggle (speed_toggle.cycles) | <= 4 cycles |  | **no value** |  | 1 |
 | Power at 20 MS/s (dc64_20.power_mw) | <= 3.6 mW at tt | 2.59 | 1.77 | 2.14 | 3.37 |
 | Power at 5 MS/s (dc64_5.power_mw) | <= 1.0 mW at tt | 0.80 | 0.49 | 0.62 | 1.14 |
 | Sine, 31/64 fs, -0.5 dBFS (sine.sinad_db) | >= 47 dB | 48.8 |  |  |  |
 | Stretch: 64 levels at 25 MS/s (dc64_25.err_lsb) | <= 1 LSB | 1 |  |  |  |
 
-With mismatch (three fixed seeds at tt, `signoff sim ... residue --samples 3`) the peak stage-1 residue is 0.438, 0.438 and 0.440 V and the largest threshold violation 21.2, 21.2 and 0 mV. The sampler SFDR misses its row at the slow corners since the bench drives the real stage 1 (the first-landing stage read 74.2 and 65.0 dB there), and the cause is not found yet. The flash threshold shift was measured on the first-landing amplifiers at 44.3, 59.8, 52.1 and 41.6 mV (tt, ss_cold, ss_hot, ff_hot), and the SPEED toggle at 1 cycle (ss_cold) and 7 cycles (ff_hot). The amp_ac run at ss_cold is void, because five of its 32 operating points did not converge. Power limits hold at tt only; the other corners are shown for reference.
+With mismatch (three fixed seeds at tt, `signoff sim ... residue --samples 3`) the peak stage-1 residue is 0.438, 0.438 and 0.440 V and the largest threshold violation 21.2, 21.2 and 0 mV. The sampler SFDR misses its row at the slow corners since the bench drives the real stage 1 (the first-landing stage read 74.2 and 65.0 dB there), and the cause is not found yet. The flash threshold shift was measured on the first-landing amplifiers at 44.3, 59.8, 52.1 and 41.6 mV (tt, ss_cold, ss_hot, ff_hot). The SPEED toggle, from a `signoff sim` run of the same commit, settles in 1 cycle at ff_hot, while at ss_cold the codes back at 20 MS/s still step between 152 and 155 (for 153) at the end of the record, so that run gives no value. The amp_ac run at ss_cold is void, because five of its 32 operating points did not converge. Power limits hold at tt only; the other corners are shown for reference.
 
 
 The amplifier's own configuration, signoff/aub_amp1.toml, passes on the drawn cell (DRC clean, LVS matched, the planted layout fault caught), with amp1_ac.gain_db of 60.2, 64.6, 59.1 and 57.8 dB at tt, ss_cold, ss_hot and ff_hot on the extracted layout. The gain target of the plan (62 dB at +-0.49 V output) is not met: the output stage runs the current that the worst residue step needs at ss_cold, and at 1.08 V that leaves the PMOS stack too little headroom at the top of the range.
@@ -56,8 +56,8 @@ CPU seconds and Newton iterations of each whole-converter run, one thread each w
 | dc64_5 | 3316 s, 137,627 | 3463 s, 140,720 | 3227 s, 134,026 | 3518 s, 139,581 |
 | dc64_25 | 2048 s, 72,946 |  |  |  |
 | sine | 2268 s, 76,813 |  |  |  |
-| startup | 826 s, 41,515 | 1161 s, 42,417 | no value | no value |
-| speed_toggle |  |  |  |  |
+| startup | 826 s, 41,515 | 1161 s, 42,417 | 1559 s, 40,875 | not finished |
+| speed_toggle (`signoff sim`) |  | no value |  | 1626 s, 40,494 |
 
 
 The clean-clone run of `.ci/run` (commit bf2b260, empty HOME, eight cores) had passed its tests and the drawn amplifier's configuration (SIGNOFF PASS) and was still in the converter's mismatch samples after 90 minutes, with other runs sharing the machine, when these notes were committed. Its spec check is dominated by the 64-level runs, so CI exceeds the 200 CPU-minute aim by about three times; this is listed in signoff/pending.
