@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := aub_bsw aub_fsw aub_cmp aub_amp1 aub_clkgen aub_bias aub_ladder
+CELLS := aub_bsw aub_fsw aub_cmp aub_cmpf aub_amp1 aub_clkgen aub_bias aub_ladder
 BUILT_CELLS := $(foreach cell,$(CELLS),$(if $(wildcard xschem/$(cell).sch),build/xschem/$(cell).spice))
 
 .PHONY: all netlist cosim clean
@@ -77,7 +77,7 @@ sine-corners: all
 
 # Drawn aub_amp1 with its join switches and CMFB capacitors, and its picture in doc/
 .PHONY: layout layout-plot
-layout: build/layout/aub_amp1.gds
+layout: build/layout/aub_amp1.gds build/layout/aub_amp1.pex.spice
 
 build/layout/aub_fsw.gds: build/layout/aub_amp1.gds
 
@@ -87,6 +87,14 @@ build/layout/aub_amp1.gds: layout/aub_amp1.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	  layout/aub_amp1.tcl </dev/null >build/layout/magic.log 2>&1
 	@test -s $@ || { cat build/layout/magic.log; echo "no layout for aub_amp1"; exit 1; }
+
+# The converter benches simulate this extraction: Magic's, with each transistor's fingers
+# merged back into one device
+build/layout/aub_amp1.pex.spice: build/layout/aub_amp1.gds layout/extract.tcl build/xschem/aub_amp1.spice
+	CELL=aub_amp1 GDS=$< OUT=$@ PORTS="$$(sed -n 's/^\.subckt aub_amp1 //p' build/xschem/aub_amp1.spice)" \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/extract.tcl </dev/null >build/layout/extract.log 2>&1
+	@test -s $@ || { cat build/layout/extract.log; echo "no extraction of aub_amp1"; exit 1; }
 
 layout-plot: doc/aub_amp1_layout.png
 

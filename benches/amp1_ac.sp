@@ -40,8 +40,8 @@ XFP vdd 0 vdd 0 ofp cfp aub_fsw
 XFN vdd 0 vdd 0 ofn cfn aub_fsw
 
 * reset switches, off
-XMRSP sp 0 vcmi 0 sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-XMRSN sn 0 vcmi 0 sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+XMRSP sp 0 vcmi 0 sg13_lv_nmos w=4.0u l=0.13u ng=1 m=1
+XMRSN sn 0 vcmi 0 sg13_lv_nmos w=4.0u l=0.13u ng=1 m=1
 
 * stage 2 sampling on both halves, 125 fF each, its summing nodes reset to VCMI
 XNSP np osp cap_cmim w=9.129e-6 l=9.129e-6 m=1

@@ -1,7 +1,7 @@
 * amp_ac: loop gain and phase margin of every amplifier in its stage's amplify configuration
 
 .param vod=0
-.param speed=1 d=1 cs=12.91e-6 wp=12u wn=4u cn=9.129e-6 flash=0
+.param speed=1 d=1 cs=12.91e-6 wp=12u wn=4u wr=4u cn=9.129e-6 flash=0
 
 * One amplifier at a time, set up for each stage, decision and speed by alterparam.
 * The amplifier sits in its stage's amplify configuration: Cs to the references through the
@@ -10,8 +10,8 @@
 * sampling on its outputs. The loop is broken between the summing nodes and the amplifier
 * inputs (differential) and between VFB and VFBG (common mode), and each break is read with
 * voltage and with current injection.
-.subckt amp_fixture VDD VSS VREFP VREFN VCM VCMI GBIAS SP SN OFP OFN CFB
-+ params: cs=12.91e-6 wp=12u wn=4u d=1 vod=0
+.subckt amp_fixture VDD VSS VREFP VREFN VCM VCMI VCB GBIAS SP SN OFP OFN CFB
++ params: cs=12.91e-6 wp=12u wn=4u wr=1u d=1 vod=0
 XCSP SP CSP cap_cmim w={cs} l={cs} m=1
 XCFP SP CFP cap_cmim w={cs} l={cs} m=1
 XCSN SN CSN cap_cmim w={cs} l={cs} m=1
@@ -38,8 +38,8 @@ XFP VDD VSS VDD VSS OFP CFP aub_fsw
 XFN VDD VSS VDD VSS OFN CFN aub_fsw
 
 * reset switches, off
-XMRSP SP VSS VCMI VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-XMRSN SN VSS VCMI VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+XMRSP SP VSS VCMI VSS sg13_lv_nmos w={wr} l=0.13u ng=1 m=1
+XMRSN SN VSS VCMI VSS sg13_lv_nmos w={wr} l=0.13u ng=1 m=1
 
 CWSP CSP VSS 10f
 CWSN CSN VSS 10f
@@ -55,12 +55,17 @@ RGFN xfn.g GBIAS 1G
 RGZP xzp.g GBIAS 1G
 RGZN xzn.g GBIAS 1G
 
-* DC servos behind 1 F filters (invisible above a few uHz): the output common mode at
-* 0.55 V through the CMFB node, the differential output at vod through the summing nodes
-ECM cm_err VSS vol='0.6 + 50*((v(OFP)+v(OFN))/2 - 0.55)'
+* DC servos behind 1 F filters (invisible above a few mHz): the output common mode at
+* 0.55 V through the CMFB node, the differential output at vod through the summing nodes.
+* The CM servo works around VCB, the bias block's replica of the CMFB level, so that a start
+* with the outputs at their own levels puts VFB within a few mV of its operating point.
+ECM cm_err VSS vol='v(VCB) + 500*((v(OFP)+v(OFN))/2 - 0.55)'
 RCM cm_err cm_filt 1meg
 CCM cm_filt VSS 1
-RCMB cm_filt CFB 1G
+* 10 Gohm into VFB: with 1 Gohm the stage-1 CM loop at ss_cold has no flat stretch below its
+* dominant pole, and its phase reference reads 28 degrees (30 on the schematic). The servo gain
+* of 500 keeps the leakage drop across it under 1 mV of output common mode at 85 C.
+RCMB cm_filt CFB 10G
 EDM dm_err VSS vol='50*(vod - (v(OFP)-v(OFN)))'
 RDM dm_err dm_filt 1meg
 CDM dm_filt VSS 1
@@ -113,14 +118,34 @@ IDN 0 inp dc 0 ac 0
 VC cfb vfbg dc 0 ac 0
 IC 0 vfbg dc 0 ac 0
 XA vdd 0 inp inn ofp ofn osp osn vdd 0 vcb ib1 cfb vfbg aub_amp1
-XF vdd 0 vrefp vrefn vcm vcmi gbias sp sn ofp ofn cfb amp_fixture cs={cs} wp={wp} wn={wn} d={d} vod={vod}
+XF vdd 0 vrefp vrefn vcm vcmi vcb gbias sp sn ofp ofn cfb amp_fixture cs={cs} wp={wp} wn={wn} wr={wr} d={d} vod={vod}
 XL vdd 0 vcmi ofp ofn osp osn next_load cn={cn} flash={flash}
+
+* The join switches' boosted gates are xjp.g and xjn.g in the schematic and xjp_g and xjn_g in
+* the extracted netlist; each name gets the bias, and the one that does not exist is left as
+* a lone resistor.
 RJP xa.xjp.g gbias 1G
 RJN xa.xjn.g gbias 1G
+RJPX xa.xjp_g gbias 1G
+RJNX xa.xjn_g gbias 1G
+
+* Newton start
+* Started from 0 V, the CM servo loop takes the first Newton step to NaN, and gmin stepping then
+* has to find the point across the 1 Gohm paths, where it can stall (a6zh at ss_cold). Every
+* operating point starts from the circuit's own levels instead: the outputs at 0.55 V +- vod/2,
+* and VCMI and the summing nodes at the VCMI of a first operating point.
+.param vcmi_start=0.25
+.nodeset v(ofp)={0.55 + vod/2} v(ofn)={0.55 - vod/2} v(osp)={0.55 + vod/2} v(osn)={0.55 - vod/2}
+.nodeset v(vcmi)={vcmi_start} v(sp)={vcmi_start} v(sn)={vcmi_start}
 
 .control
-echo "# loop gain_db crossover_hz phase_start_deg phase_x_deg cm_crossover_hz cm_phase_start_deg cm_phase_x_deg" > loops.txt
+echo "# loop gain_db crossover_hz phase_start_deg phase_x_deg cm_crossover_hz cm_phase_start_deg cm_phase_x_deg vod_v cm_v" > loops.txt
 echo "# end-of-range gain: loop vod gain_db" > ends.txt
+
+* VCMI depends on the corner only
+op
+let vcmi_level = v(vcmi)
+alterparam vcmi_start=$&vcmi_level
 
 * Loops aSDV: stage S (1, 2, 3 and 6) with its capacitors, sub-DAC switches and load,
 * decision D (p for +1, z for 0), SPEED V (h or l)
@@ -134,6 +159,7 @@ echo "# end-of-range gain: loop vod gain_db" > ends.txt
 * lies within 30 degrees of 0 and takes the margin from there.
 foreach stage 1 2 3 6
   if $stage = 1
+    alterparam wr=4u
     alterparam cs=12.91e-6
     alterparam wp=12u
     alterparam wn=4u
@@ -141,6 +167,7 @@ foreach stage 1 2 3 6
     alterparam flash=0
   end
   if $stage = 2
+    alterparam wr=0.6u
     alterparam cs=9.129e-6
     alterparam wp=6u
     alterparam wn=2u
@@ -148,6 +175,7 @@ foreach stage 1 2 3 6
     alterparam flash=0
   end
   if $stage = 3
+    alterparam wr=0.5u
     alterparam cs=8.165e-6
     alterparam wp=5u
     alterparam wn=1.6u
@@ -155,6 +183,7 @@ foreach stage 1 2 3 6
     alterparam flash=0
   end
   if $stage = 6
+    alterparam wr=0.5u
     alterparam cs=8.165e-6
     alterparam wp=5u
     alterparam wn=1.6u
@@ -177,6 +206,9 @@ foreach stage 1 2 3 6
       alterparam vod=0
       reset
       op
+      let vod_op = v(ofp) - v(ofn)
+      let cm_op = (v(ofp) + v(ofn))/2
+      set balance = "$&vod_op $&cm_op"
 
       alter vdp acmag=1
       alter vdn acmag=1
@@ -221,7 +253,7 @@ foreach stage 1 2 3 6
       meas ac cm_phase_start find cm_phase at=$&cm_reference
       meas ac cm_crossover when cm_db=0 fall=1 from=10k
       meas ac cm_phase_x find cm_phase when cm_db=0 fall=1 from=10k
-      echo "$loop $&gain $&crossover $&phase_start $&phase_x $&cm_crossover $&cm_phase_start $&cm_phase_x" >> loops.txt
+      echo "$loop $&gain $&crossover $&phase_start $&phase_x $&cm_crossover $&cm_phase_start $&cm_phase_x $balance" >> loops.txt
 
       * gain held at +-0.49 V differential output, at a +1 decision
       if $dvalue = 1

@@ -28,7 +28,9 @@ XFL vdd 0 p2eb p1 p1b o1fp o1fn o1sp o1sn vrefp vrefn t2 t4 t6 f0 f1 f2 aub_flas
 
 * The held sample is read from the charge that the samplers left on the summing nodes.
 * With Cs = Cf it is the mean of the two plate voltages less the summing-node voltage,
-* whatever the decision, and the amplifier's error does not enter (bench probe).
+* whatever the decision (bench probe). amp1's input capacitance is about as large as 2C,
+* so part of the amplifier's own error stays in this reading, which can only make it low
+* (at ff_hot the held error follows the summing-node voltage).
 BHELD held 0 v=(v(xs1.csp)-v(xs1.csn)+v(xs1.cfp)-v(xs1.cfn))/2 - (v(xs1.xp)-v(xs1.xn))
 
 .control

@@ -427,6 +427,43 @@ The comparators' floating nodes carried the divergence and remain: the input-pai
 drains and the tail float between decisions, and the output-latch stack nodes sit up
 to 0.22 V above VDD at ss_cold.
 
+Simulation time, second round
+-----------------------------
+
+The drawn amplifier cost more to simulate than its schematic. Magic writes every finger
+as a device of its own, so the six extracted amplifiers held 1,128 PSP instances where
+their schematics hold 306, and a 64-level run at tt went from 1,005 to 1,906 CPU seconds.
+layout/extract.tcl now extracts the drawn cell with the same Magic settings that the
+sign-off uses, then merges the fingers of each transistor back into one multi-finger
+device (widths, junction areas and perimeters summed, ng the finger count) and drops
+the dummies whose four terminals share one net. Every capacitor stays as extracted:
+the merged netlist carries the same 451 fF of wiring as Magic's own. signoff/aubpipe.toml
+hands it to the converter benches through the cell's ``extracted`` key, and the sign-off
+still matches it against the schematic. The amplifier's own configuration keeps
+simulating Magic's finger-by-finger netlist.
+
+The sparse solver was the next cost. The same window of twelve cycles of dc64_20 at tt
+(0.6 us, one thread, the machine shared) gave:
+
+=====================================  ==================  ===========
+Netlist and options                    Newton iterations   CPU seconds
+=====================================  ==================  ===========
+Magic's fingers, Sparse 1.3            11,074              226
+Magic's fingers, KLU                   11,074              182
+Fingers merged, Sparse 1.3             11,117              157
+Fingers merged, KLU                    11,119              144
+Merged, KLU, largest step 1 ns         9,828               162
+Merged, KLU, Gear integration          15,377              198
+Merged, KLU, vntol 10 uV, abstol 0.1 nA 10,930             175
+=====================================  ==================  ===========
+
+KLU and the merged fingers stay. A 1 ns largest step saves 12 % of the iterations at
+20 MS/s, but PSP returned NaN in more runs with larger steps, so
+20 MS/s keeps 0.5 ns. At 5 MS/s the largest step is now period/100 (2 ns): at tt the
+whole dc64_5 run took 80,887 iterations (137,627 before). At ss_cold the 2 ns cap
+stopped the run at 22 ns, in the supply ramp, with "timestep too small", so dc64_5 now
+carries a pulse train that sets a breakpoint every 0.25 ns until the ramp ends.
+
 Flash thresholds
 ----------------
 
@@ -451,6 +488,95 @@ Largest move, common mode +-28 mV        44     60       52      42
 EN switching is no longer a concern (R6). The common mode is (R14): the outer
 thresholds move 1.5 to 2.1 mV for each mV, because the differential-difference input
 pairs of aub_cmp run near weak inversion at a 0.55 V common mode.
+
+The flash now has a comparator of its own, aub_cmpf: a StrongARM whose two gates are
+each coupled through four 10 fF capacitors. While stage 6 is off, its termination
+forces the output halves and the gates are reset, so the capacitors sample the halves in
+a fixed proportion (S:F of 1:3, 2:2 and 3:1 for the -250, 0 and +250 mV thresholds).
+Each threshold is then a fraction of VREFP - VREFN, and the common mode cancels between
+the two gates. A first version weighted the two gates of the middle comparator
+differently and moved 28 mV at ss_cold with EN switching, because the S and F halves
+step apart as stage 6 turns off. With both gates weighted alike the largest move is
+1.65, 1.93 and 2.31 mV at tt, ss_cold and ff_hot (flash_th, before the bias changes
+below). The ladder taps T2, T4 and T6 no longer reach the flash.
+
+Sampler distortion at the slow corners
+--------------------------------------
+
+On the real stage 1 the held samples read 55 to 57 dB at ss_cold, with the fifth
+harmonic on top (bin 27 of a 31/64 input). Tracking was clean (the plate voltages at the
+sampling edge read 78.9 dB), the boosted gate held 0.91 to 0.95 V over the input, the
+early phase led its main phase by 547 ps, and feeding the comparators' RC from its own
+source changed nothing. The fault was in the summing nodes. The plates' tracking
+current, about 6.5 uA a side, flows through the 1 um reset switches (1.8 kohm at
+ss_cold), so XP and XN sat up to 29 mV apart when P1E fell. amp1's first stage stays
+biased while stage 1 samples, and its wide input pair left its linear range (outputs at
+0.19 and 0.54 V against 0.47 V balanced), so the pair's gate charge was sampled onto the
+summing nodes as a nonlinear function of the input. The resets are now 4 um, which
+holds XP - XN within 6 mV. sh_sfdr then reads 70.1, 74.0, 69.9 and 67.0 dB at tt,
+ss_cold, ss_hot and ff_hot, and 71.2 dB at ss with fast passives, 1.08 V and -40 C,
+where it read 52.9 dB before.
+
+A 4 um switch between XP and XN on P1E, with the resets left at 1 um, read 75.0 dB at
+ss_cold, but two sampler runs stopped with the PSP NaN of the P2EB edge (below), so
+the wider resets were kept. Those stops are a reminder that the NaN of "Stops just
+after the rising clock edge" is only avoided, not removed: the same deck ran through
+with the other circuit, and no bootstrap loop takes part.
+
+The bench reads the held sample from the plate and summing-node voltages. amp1's input
+capacitance is about as large as 2C, so part of the amplifier's own error stays in that
+reading. At ff_hot the held error follows the summing-node voltage with a slope of
+0.97, and taking that out by regression gives 91.8 dB. The bench keeps the plain
+reading, which can only be low.
+
+Stage-6 common mode
+-------------------
+
+The 53 to 65 mV of the stage-6 common mode was mostly slow settling, not a steady error.
+The slow nodes were VCMI (70 ns), IB3 slewing onto four tail gates (150 ns), the 8 uA
+VCB replica at ss_cold (100 ns), and at ss_cold the VCB reset switch itself. That PMOS
+has VCB, 0.44 V, on its source at ss_cold and is about 130 kohm there, a 42 ns time
+constant on VFB's 0.32 pF against a 23 ns off phase, so half of any VFB error and half
+of the kick capacitor's turn-off charge outlived each reset. The VCMI mirror is now four
+times stronger (9 kohm, 18 ns), IB3's branch is four copies of IB1's, the replica is
+four copies, and the reset has an NMOS half (1 um, gate ENB) with its own half-size
+dummy, which the amplifier's layout now draws.
+
+In steady state every stage settled 20 to 30 mV high: the ENB-to-VFB capacitor puts
+about 6.6 fC on VFB at turn-on against about -1 fC from the output PMOS sources, while
+VCB was within 2 mV of the gate voltage that the output stage needs. The replica PMOS is
+now 1.2 times two output halves, so VCB sits 18 to 27 mV above that voltage and the
+excess charge is taken back.
+
+SPEED pull-ups
+--------------
+
+The pull-ups that keep the switched mirror legs' source nodes at VDD took their gate
+from SPEEDB, so they were on at SPEED high, fighting the leg switches, and off at SPEED
+low, where both devices were off and the node floated at 0.35 to 0.46 V. At SPEED high
+the crowbar drew 385 uA at tt (0.46 mW, 625 uA at ff_hot), and the degenerated legs cut
+every tail current by 19 to 27 %. The pull-ups now take SPEED and the SPEED inverter is
+gone. Because the amplifiers were sized on the reduced currents, the switched legs are
+now twice the always-on leg (0.9 um in place of 1.35 um), so 20 MS/s runs three times
+the 5 MS/s current and the 20 MS/s tail currents stay within a few percent of those.
+
+amp_ac at ss_cold
+-----------------
+
+One loop, stage 6 at d = 0 with SPEED high, voided the ss_cold run (its own operating
+point and the four AC ones). From 0 V the common-mode servo took the first Newton step
+to NaN, gmin stepping stalled near 1.3e-9 S where gmin matches the 1 Gohm bias paths,
+and source stepping and the transient operating point failed after it. The servo now
+works around VCB, the bias block's replica of the CMFB level, and .nodeset starts the
+outputs at their own levels and VCMI and the summing nodes at the VCMI of a first
+operating point. The join switches' boosted gates had been biased under their schematic
+names, which the extracted netlist does not have, so both names are biased now (less
+than 0.01 dB). A 10 Gohm bias path into VFB, with a servo gain of 500, keeps the
+common-mode phase reference within 2.4 degrees at every corner, where the stage-1 loop
+at ss_cold had read 28 degrees against the script's 30 degree check. The script now
+also fails a loop whose output did not settle balanced at 0.55 V. Most operating points
+at the cold corners still get there through gmin stepping, and whether one converges
+directly changes with the run's history, so this bench remains sensitive.
 
 Crossed corners
 ---------------

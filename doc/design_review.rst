@@ -208,3 +208,57 @@ covering bench or part does not exist yet.
      - sh_sfdr with the input common mode at VCM +-50 mV and the input up to 2 LSB over
        the range; `make dc64-cm`
      - Fixed with R15: the 64 levels with the common mode 50 mV high read 0 LSB at tt on the first-landing circuit. The sh_sfdr runs at VCM +-50 mV and `make dc64-cm` have not been run on the present circuit
+
+Review of the second landing
+----------------------------
+
+The converter changed its architecture after the first review: one amplifier cell
+serves all six stages, every power switch sits at its rail, the output devices are
+self-cascodes, a kick capacitor from ENB to VFB takes back the turn-on charge, VCB comes
+from a replica of two output halves, aub_fsw and aub_cmp lost devices, and aub_amp1 is
+drawn and simulated extracted. That design was read again by a reviewer who had taken
+no part in it, against the specification and the plan, with short runs to confirm each
+case. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 25 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R21
+     - The pull-ups of the SPEED-switched mirror legs took their gate from SPEEDB. At
+       SPEED high they fought the leg switches (385 uA at tt, 0.46 mW, and every tail
+       current 19 to 27 % low); at SPEED low both devices were off and the source nodes
+       floated at 0.35 to 0.46 V.
+     - Costs margin
+     - The pull-ups take SPEED and the SPEED inverter is gone. The switched legs are
+       twice the always-on leg, so the 20 MS/s tail currents stay close to those the
+       amplifier was sized on.
+     - amp_ac at every corner and both speeds; power_20 and power_5
+     - Fixed: the pull-up nodes sit at 0 V at SPEED high and at VDD at SPEED low by construction; power at 20 MS/s fell from 2.59 to 2.36 mW at tt (dc64_20, `signoff sim`). No DC bench of aub_bias alone was built
+   * - R22
+     - The VCB reset switch, a PMOS with VCB (0.44 V) on its source, is 133 kohm at
+       ss_cold: a 42 ns time constant on VFB against a 23 ns off phase, so half of a
+       50 mV VFB error and half of the kick capacitor's turn-off charge outlive each
+       reset.
+     - Costs margin
+     - An NMOS half (1 um, gate ENB) with its own half-size dummy beside the PMOS, drawn
+       in the amplifier's layout.
+     - startup at every corner (row startup_cm6)
+     - Fixed: startup_cm6 reads 0.9, 4.6, 8.2 and 2.4 mV at tt, ss_cold, ss_hot and ff_hot (`signoff sim`, with the replica change of the design notes), where it read 53 to 65 mV
+   * - R23
+     - The 94 % cross-coupled first-stage load leaves a net conductance of about 0.06 of
+       the diode's gm, so a few percent of gm mismatch moves the first-stage pole by tens
+       of percent. amp_ac at ff_hot with six mismatch seeds of its own read 48.4 to
+       52.2 degrees, three of them under 50.
+     - Blocks for silicon
+     - Cross-coupling near 0.85 to 0.9 with the gain recovered in the output stage, or
+       more margin by design (with 85 % the nominal margin is 62 degrees and the gain
+       54.5 dB at ff_hot).
+     - project row amp_pm_mismatch (amp_ac, three fixed-seed samples at ff_hot)
+     - Open: the least nominal margin is 51.5 degrees at ff_hot, and the sign-off's three seeds read 50.2 to 51.8 degrees there, which meets the row, while the review's own six seeds read under 50 in three cases. The fix is an amplifier redesign with a new layout, not made in this round

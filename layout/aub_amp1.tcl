@@ -506,9 +506,12 @@ lappend rows [list \
 lappend rows [pair B {2 1 1 2}]
 lappend rows [pair A {1 2 2 1}]
 
-# tail, and the VCB reset switch and its dummy with the kick capacitor (top plate VFB,
-# bottom plate ENB) between them, wired up into the channel of VFB, EN and ENB
+# the NMOS half of the VCB reset and its dummy, the tail, and the PMOS reset switch and
+# its dummy with the kick capacitor (top plate VFB, bottom plate ENB) between them, wired
+# up into the channel of VFB, EN and ENB
 lappend rows [list \
+    [mos XMCE $n 0.5 0.13 1 VFB EN VFB VSS 0] \
+    [mos XMCN $n 1 0.13 1 VFB ENB VCB VSS 0] \
     [mos XMT $p 6 0.5 12 VDD IB T VDD 0] \
     [mos XMCB $p 2 0.5 1 VFB EN VCB VCB 0] \
     [caps kick_cap up ENB "" {XCKICK 1.915 VFB}] \

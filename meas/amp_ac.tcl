@@ -61,13 +61,22 @@ proc aub::margin {name start crossing} {
     return [expr {180.0 + $crossing - 360.0 * $turns}]
 }
 
+# The servos hold every loop at a balanced output with its common mode at 0.55 V. An operating
+# point that landed anywhere else (a railed or latched start) makes the AC figures meaningless.
+proc aub::check_balance {name vod cm} {
+    if {abs($vod) > 0.005 || abs($cm - 0.55) > 0.01} {
+        error "loop $name settled at [format %.4f $vod] V differential and [format %.4f $cm] V common mode, not 0 and 0.55 V: a wrong operating point"
+    }
+}
+
 proc aub::amp_figures {loops ends} {
     set figures [dict create]
     foreach name $aub::loops {
         if {![dict exists $loops $name]} {
             error "loop $name is missing"
         }
-        lassign [lindex [dict get $loops $name] 0] gain crossover start crossing cm_crossover cm_start cm_crossing
+        lassign [lindex [dict get $loops $name] 0] gain crossover start crossing cm_crossover cm_start cm_crossing vod cm
+        aub::check_balance $name $vod $cm
         dict set figures gain_$name $gain
         dict set figures crossover_$name $crossover
         dict set figures pm_$name [aub::margin $name $start $crossing]
@@ -113,7 +122,7 @@ proc aub::amp_figures {loops ends} {
 }
 
 proc aub::amp_main {loops_path ends_path} {
-    set figures [aub::amp_figures [aub::read_rows $loops_path 8] [aub::read_rows $ends_path 3]]
+    set figures [aub::amp_figures [aub::read_rows $loops_path 10] [aub::read_rows $ends_path 3]]
     dict for {name value} $figures {
         aub::report $name $value
     }

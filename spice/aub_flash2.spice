@@ -4,9 +4,19 @@
 * off phase (TP high) its output halves are forced as a stage 7 would force them, so its
 * split-capacitor CMFB keeps a reference: S P to VREFP, S N to VREFN, F P to VREFN, F N to VREFP.
 .subckt aub_flash2 VDD VSS CK TP TPB OFP OFN OSP OSN VREFP VREFN T2 T4 T6 D0 D1 D2
-XCMP0 VDD VSS CK OSP OSN T2 T6 D0 D0B aub_cmp
-XCMP1 VDD VSS CK OSP OSN T4 T4 D1 D1B aub_cmp
-XCMP2 VDD VSS CK OSP OSN T6 T2 D2 D2B aub_cmp
+
+* Comparators on capacitor-coupled gates (aub_cmpf), four units a gate. Each gate samples the
+* weighted mean of the halves as the termination forces them, so each threshold is a fraction
+* of VREFP - VREFN and the output common mode does not enter it. Both gates of a comparator
+* take the S and F halves in the same proportion.
+*          P gate (S:F, sampled)   N gate (S:F, sampled)   threshold
+*   XCMP0  1:3, 0.425 V            1:3, 0.675 V            -250 mV
+*   XCMP1  2:2, 0.55 V             2:2, 0.55 V             0
+*   XCMP2  3:1, 0.675 V            3:1, 0.425 V            +250 mV
+* The ladder taps T2, T4 and T6 are not used.
+XCMP0 VDD VSS CK TPB VREFP OSP OFP OFP OSN OFN OFN D0 D0B aub_cmpf
+XCMP1 VDD VSS CK TPB VREFP OSP OSP OFP OSN OSN OFN D1 D1B aub_cmpf
+XCMP2 VDD VSS CK TPB VREFP OFP OSP OSP OFN OSN OSN D2 D2B aub_cmpf
 
 * termination: small switches, since they only hold the halves through the off phase
 XMSP OSP TPB VREFP VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1

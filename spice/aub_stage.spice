@@ -69,9 +69,11 @@ XCSN XN CSN cap_cmim w=12.91e-6 l=12.91e-6 m=1
 XCFN XN CFN cap_cmim w=12.91e-6 l=12.91e-6 m=1
 
 * summing-node reset, opened early for bottom-plate sampling
-* 1 um settles 500 fF to VCMI well within the sampling phase and keeps its injection small
-XMRP XP SE VCMI VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-XMRN XN SE VCMI VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+* The plates' tracking current flows through these switches. At 1 um they held XP and XN
+* 29 mV apart at ss_cold, and amp1's wide input pair left its linear range as the sample
+* was taken (57 dB SFDR, fifth harmonic). 4 um keeps the two within 6 mV.
+XMRP XP SE VCMI VSS sg13_lv_nmos w=4.0u l=0.13u ng=1 m=1
+XMRN XN SE VCMI VSS sg13_lv_nmos w=4.0u l=0.13u ng=1 m=1
 
 * sub-DAC widths scale with Cs
 XDAC VDD VSS A AB HI HIB LO LOB CSP CSN VREFP VREFN VCM aub_stage_dac wp=12u wn=4u

@@ -483,3 +483,27 @@ spiceprefix=X}
 C {lab_pin.sym} 2200 640 0 1 {name=l153 sig_type=std_logic lab=VFB}
 C {lab_pin.sym} 2200 700 0 1 {name=l154 sig_type=std_logic lab=ENB}
 T {5.5 fF: cancels the PMOS sources rising at turn-on} 2140 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 830 0 0 {name=MCN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1720 800 0 1 {name=l155 sig_type=std_logic lab=VFB}
+C {lab_pin.sym} 1680 830 0 0 {name=l156 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1720 860 0 1 {name=l157 sig_type=std_logic lab=VCB}
+C {lab_pin.sym} 1720 830 0 1 {name=l158 sig_type=std_logic lab=VSS}
+T {NMOS half of the reset: VCB is 0.44 V at ss_cold, where the PMOS alone is 130 kohm} 1640 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 830 0 0 {name=MCE
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1980 800 0 1 {name=l159 sig_type=std_logic lab=VFB}
+C {lab_pin.sym} 1940 830 0 0 {name=l160 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1980 860 0 1 {name=l161 sig_type=std_logic lab=VFB}
+C {lab_pin.sym} 1980 830 0 1 {name=l162 sig_type=std_logic lab=VSS}
+T {its half-size dummy} 1900 880 0 0 0.2 0.2 {}

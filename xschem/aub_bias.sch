@@ -26,31 +26,7 @@ C {lab_pin.sym} 20 -300 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 60 -270 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 60 -300 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {takes the 10 uA bench current} -20 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -120 0 0 {name=MIP
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 60 -150 0 1 {name=l5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 -120 0 0 {name=l6 sig_type=std_logic lab=SPEED}
-C {lab_pin.sym} 60 -90 0 1 {name=l7 sig_type=std_logic lab=SPEEDB}
-C {lab_pin.sym} 60 -120 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {SPEED inverter for the pull-ups} -20 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 40 0 0 {name=MIN
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 60 10 0 1 {name=l9 sig_type=std_logic lab=SPEEDB}
-C {lab_pin.sym} 20 40 0 0 {name=l10 sig_type=std_logic lab=SPEED}
-C {lab_pin.sym} 60 70 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 60 40 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {minimum} -20 90 0 0 0.2 0.2 {}
-T {Tail bias IB1, a quarter always on} 400 -420 0 0 0.3 0.3 {}
+T {Tail bias IB1, a third always on} 400 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MP1
 l=0.5u
 w=0.75u
@@ -74,10 +50,10 @@ C {lab_pin.sym} 420 -180 0 1 {name=l17 sig_type=std_logic lab=IB1}
 C {lab_pin.sym} 380 -150 0 0 {name=l18 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 420 -120 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -150 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {quarter leg, 1.1 uA} 340 -100 0 0 0.2 0.2 {}
+T {always-on leg, 1.1 uA} 340 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=MB1
 l=1u
-w=1.35u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -86,7 +62,7 @@ C {lab_pin.sym} 620 -180 0 1 {name=l21 sig_type=std_logic lab=IB1}
 C {lab_pin.sym} 580 -150 0 0 {name=l22 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 620 -120 0 1 {name=l23 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 620 -150 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {three-quarter leg} 540 -100 0 0 0.2 0.2 {}
+T {switched leg, twice the other: 20 MS/s runs three times the 5 MS/s current} 540 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MS1
 l=0.13u
 w=2u
@@ -98,7 +74,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l25 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 580 0 0 0 {name=l26 sig_type=std_logic lab=SPEED}
 C {lab_pin.sym} 620 30 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {off at SPEED low, 2 mV drop} 540 50 0 0 0.2 0.2 {}
+T {off at SPEED low} 540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 150 0 0 {name=MU1
 l=0.13u
 w=0.3u
@@ -107,11 +83,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 620 120 0 1 {name=l29 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 580 150 0 0 {name=l30 sig_type=std_logic lab=SPEEDB}
+C {lab_pin.sym} 580 150 0 0 {name=l30 sig_type=std_logic lab=SPEED}
 C {lab_pin.sym} 620 180 0 1 {name=l31 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 620 150 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {holds S at VDD when off, so it never floats} 540 200 0 0 0.2 0.2 {}
-T {Tail bias IB2, a quarter always on} 820 -420 0 0 0.3 0.3 {}
+T {on at SPEED low, holds S at VDD so it never floats} 540 200 0 0 0.2 0.2 {}
+T {Tail bias IB2, a third always on} 820 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -300 0 0 {name=MP2
 l=0.5u
 w=0.75u
@@ -135,10 +111,10 @@ C {lab_pin.sym} 840 -180 0 1 {name=l37 sig_type=std_logic lab=IB2}
 C {lab_pin.sym} 800 -150 0 0 {name=l38 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 840 -120 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 -150 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {quarter leg, 1.1 uA} 760 -100 0 0 0.2 0.2 {}
+T {always-on leg, 1.1 uA} 760 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -150 0 0 {name=MB2
 l=1u
-w=1.35u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -147,7 +123,7 @@ C {lab_pin.sym} 1040 -180 0 1 {name=l41 sig_type=std_logic lab=IB2}
 C {lab_pin.sym} 1000 -150 0 0 {name=l42 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1040 -120 0 1 {name=l43 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 1040 -150 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {three-quarter leg} 960 -100 0 0 0.2 0.2 {}
+T {switched leg, twice the other: 20 MS/s runs three times the 5 MS/s current} 960 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 0 0 0 {name=MS2
 l=0.13u
 w=2u
@@ -159,7 +135,7 @@ C {lab_pin.sym} 1040 -30 0 1 {name=l45 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 1000 0 0 0 {name=l46 sig_type=std_logic lab=SPEED}
 C {lab_pin.sym} 1040 30 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 0 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {off at SPEED low, 2 mV drop} 960 50 0 0 0.2 0.2 {}
+T {off at SPEED low} 960 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 150 0 0 {name=MU2
 l=0.13u
 w=0.3u
@@ -168,71 +144,73 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1040 120 0 1 {name=l49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1000 150 0 0 {name=l50 sig_type=std_logic lab=SPEEDB}
+C {lab_pin.sym} 1000 150 0 0 {name=l50 sig_type=std_logic lab=SPEED}
 C {lab_pin.sym} 1040 180 0 1 {name=l51 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 1040 150 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {holds S at VDD when off, so it never floats} 960 200 0 0 0.2 0.2 {}
-T {Tail bias IB3, a quarter always on} 1240 -420 0 0 0.3 0.3 {}
+T {on at SPEED low, holds S at VDD so it never floats} 960 200 0 0 0.2 0.2 {}
+T {Tail bias IB3, a third always on} 1240 -420 0 0 0.3 0.3 {}
+T {Every device of this branch is four copies of its IB1 twin, because IB3 drives four tail gates (about 1.2 pF).} 1240 -390 0 0 0.2 0.2 {}
+T {At 4.5 uA it slewed for 150 ns after power-up and after SPEED rose at ss_cold.} 1240 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -300 0 0 {name=MP3
 l=0.5u
 w=0.75u
 ng=1
-m=1
+m=4
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1260 -330 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 -300 0 0 {name=l54 sig_type=std_logic lab=IB3}
 C {lab_pin.sym} 1260 -270 0 1 {name=l55 sig_type=std_logic lab=IB3}
 C {lab_pin.sym} 1260 -300 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {4.5 uA, tail finger density} 1180 -250 0 0 0.2 0.2 {}
+T {four copies of MP1, so IB3 equals IB1} 1180 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -150 0 0 {name=MA3
 l=1u
 w=0.45u
 ng=1
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1260 -180 0 1 {name=l57 sig_type=std_logic lab=IB3}
 C {lab_pin.sym} 1220 -150 0 0 {name=l58 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1260 -120 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 -150 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {quarter leg, 1.1 uA} 1180 -100 0 0 0.2 0.2 {}
+T {always-on leg, four copies of MA1} 1180 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -150 0 0 {name=MB3
 l=1u
-w=1.35u
+w=0.9u
 ng=1
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1460 -180 0 1 {name=l61 sig_type=std_logic lab=IB3}
 C {lab_pin.sym} 1420 -150 0 0 {name=l62 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1460 -120 0 1 {name=l63 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 1460 -150 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {three-quarter leg} 1380 -100 0 0 0.2 0.2 {}
+T {switched leg, twice the other: 20 MS/s runs three times the 5 MS/s current} 1380 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MS3
 l=0.13u
 w=2u
 ng=1
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 1 {name=l65 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 1420 0 0 0 {name=l66 sig_type=std_logic lab=SPEED}
 C {lab_pin.sym} 1460 30 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 0 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {off at SPEED low, 2 mV drop} 1380 50 0 0 0.2 0.2 {}
+T {off at SPEED low} 1380 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 150 0 0 {name=MU3
 l=0.13u
 w=0.3u
 ng=1
-m=1
+m=4
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1460 120 0 1 {name=l69 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 150 0 0 {name=l70 sig_type=std_logic lab=SPEEDB}
+C {lab_pin.sym} 1420 150 0 0 {name=l70 sig_type=std_logic lab=SPEED}
 C {lab_pin.sym} 1460 180 0 1 {name=l71 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 1460 150 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {holds S at VDD when off, so it never floats} 1380 200 0 0 0.2 0.2 {}
+T {on at SPEED low, holds S at VDD so it never floats} 1380 200 0 0 0.2 0.2 {}
 T {VA: one tail finger into one diode load, as AP at balance} 0 260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 380 0 0 {name=MRA
 l=0.5u
@@ -259,11 +237,16 @@ C {lab_pin.sym} 60 570 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 60 540 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {two fingers of MD1, at the density of MD1 and MX1} -20 590 0 0 0.2 0.2 {}
 T {VCB: two amplifier output halves with the PMOS as a diode} 400 260 0 0 0.3 0.3 {}
+T {The replica PMOS is 1.2 times two halves, so VCB sits 18 to 27 mV above the gate voltage that the} 400 200 0 0 0.2 0.2 {}
+T {output stage needs. That cancels the net charge that the ENB-to-VFB capacitor and the turn-on of the} 400 220 0 0 0.2 0.2 {}
+T {output PMOS leave on VFB, which otherwise holds every stage common mode 20 to 30 mV high.} 400 240 0 0 0.2 0.2 {}
+T {Every replica device is four copies, so VCB settles in about 25 ns at ss_cold. With one copy it took} 400 140 0 0 0.2 0.2 {}
+T {six cycles to fall the 100 mV between the SPEED-low and SPEED-high levels.} 400 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 380 0 0 {name=MRPS
 l=0.13u
-w=8u
+w=9.6u
 ng=4
-m=1
+m=4
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 460 350 0 1 {name=l81 sig_type=std_logic lab=VDD}
@@ -273,9 +256,9 @@ C {lab_pin.sym} 460 380 0 1 {name=l84 sig_type=std_logic lab=VDD}
 T {power switches, held on} 380 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 520 0 0 {name=MRPA
 l=0.25u
-w=1.5u
+w=1.8u
 ng=4
-m=1
+m=4
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 460 490 0 1 {name=l85 sig_type=std_logic lab=RX}
@@ -285,21 +268,21 @@ C {lab_pin.sym} 460 520 0 1 {name=l88 sig_type=std_logic lab=VDD}
 T {rail-side self-cascode} 380 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 660 0 0 {name=MRPB
 l=0.25u
-w=9u
+w=10.8u
 ng=12
-m=1
+m=4
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 460 630 0 1 {name=l89 sig_type=std_logic lab=RW}
 C {lab_pin.sym} 420 660 0 0 {name=l90 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 460 690 0 1 {name=l91 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 460 660 0 1 {name=l92 sig_type=std_logic lab=VDD}
-T {CMFB source fingers, 18 uA at tt} 380 710 0 0 0.2 0.2 {}
+T {CMFB source fingers, 1.2 times two halves} 380 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 380 0 0 {name=MRN
 l=0.5u
 w=16u
 ng=8
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 860 350 0 1 {name=l93 sig_type=std_logic lab=VCB}
@@ -311,7 +294,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=MRB
 l=0.5u
 w=3.2u
 ng=8
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 860 490 0 1 {name=l97 sig_type=std_logic lab=RY}
@@ -323,7 +306,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 840 660 0 0 {name=MRNS
 l=0.13u
 w=4u
 ng=2
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 860 630 0 1 {name=l101 sig_type=std_logic lab=RZ}
@@ -367,8 +350,8 @@ C {lab_pin.sym} 1560 540 0 1 {name=l114 sig_type=std_logic lab=VDD}
 T {mirror input} 1480 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 380 0 0 {name=MPM
 l=0.5u
-w=4u
-ng=1
+w=16u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -376,10 +359,10 @@ C {lab_pin.sym} 1860 350 0 1 {name=l115 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 380 0 0 {name=l116 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 1860 410 0 1 {name=l117 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1860 380 0 1 {name=l118 sig_type=std_logic lab=VDD}
-T {about 7 uA into RC} 1780 430 0 0 0.2 0.2 {}
+T {about 28 uA into RC} 1780 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1840 560 0 0 {name=RC
 w=0.5e-6
-l=68e-6
+l=17e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -387,7 +370,7 @@ b=0
 m=1}
 C {lab_pin.sym} 1840 530 0 1 {name=l119 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1840 590 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {35 kOhm, VCMI 0.25 V at tt} 1780 610 0 0 0.2 0.2 {}
+T {9 kOhm, VCMI 0.25 V at tt, 18 ns with CC} 1780 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 560 0 0 {name=CC
 model=cap_cmim
 w=36.5u

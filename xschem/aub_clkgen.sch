@@ -146,7 +146,7 @@ C {lab_pin.sym} 740 250 0 1 {name=l41 sig_type=std_logic lab=P1E}
 C {lab_pin.sym} 700 280 0 0 {name=l42 sig_type=std_logic lab=E12}
 C {lab_pin.sym} 740 310 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 280 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {40 fF of reset gates and wiring, 90 ps at ss_cold} 660 330 0 0 0.2 0.2 {}
+T {40 fF of reset gates and wiring and the 8 um of stage-1 resets, 105 ps at ss_cold} 660 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 280 0 0 {name=ME13p
 l=0.13u
 w=7u

@@ -11,7 +11,7 @@ foreach stage {1 2 3 6} {
 }
 
 proc loops_text {rows} {
-    set text "# loop gain_db crossover_hz phase_start_deg phase_x_deg cm_crossover_hz cm_phase_start_deg cm_phase_x_deg\n"
+    set text "# loop gain_db crossover_hz phase_start_deg phase_x_deg cm_crossover_hz cm_phase_start_deg cm_phase_x_deg vod_v cm_v\n"
     foreach row $rows {
         append text [join $row " "]\n
     }
@@ -23,7 +23,7 @@ proc loop_rows {{name ""} {column 0} {value 0}} {
     global amp_loops
     set rows {}
     foreach loop $amp_loops {
-        set row [list $loop 65.0 6e7 -1.5 -118.0 1.2e7 0.5 -88.0]
+        set row [list $loop 65.0 6e7 -1.5 -118.0 1.2e7 0.5 -88.0 0.0002 0.5497]
         if {$loop eq $name} {
             lset row [expr {$column + 1}] $value
         }
@@ -105,6 +105,19 @@ test amp-end-not-reached {an end the servo did not reach fails} -body {
     set loops [makeFile [loops_text [loop_rows]] amp_loops_m.txt]
     set text [string map {"a2pl 0.4899 " "a2pl 0.3 "} [ends_text]]
     set ends [makeFile $text amp_ends_m.txt]
+    lindex [run_script amp_ac.tcl $loops $ends] 0
+} -result 1
+
+test amp-wrong-state {a loop that settled railed fails with a message} -body {
+    set loops [makeFile [loops_text [loop_rows a3zh 7 0.93]] amp_loops_n.txt]
+    set ends [makeFile [ends_text] amp_ends_n.txt]
+    lassign [run_script amp_ac.tcl $loops $ends] status output
+    list $status [string match "*a3zh settled at 0.9300 V differential*wrong operating point*" $output]
+} -result {1 1}
+
+test amp-wrong-common-mode {a loop whose common mode is 20 mV off fails} -body {
+    set loops [makeFile [loops_text [loop_rows a1ph 8 0.57]] amp_loops_o.txt]
+    set ends [makeFile [ends_text] amp_ends_o.txt]
     lindex [run_script amp_ac.tcl $loops $ends] 0
 } -result 1
 

@@ -95,18 +95,21 @@ Figures still unmet, and parts not built yet, are listed in signoff/pending.
 | aub_bsw | xschem | VDD VSS CK CKB VI VO | bootstrapped input switch |
 | aub_fsw | xschem, drawn | VDD VSS CK CKB A B | small bootstrapped switch for nodes between 0.30 and 0.80 V (9 MOS) |
 | aub_cmp | xschem | VDD VSS CK INP INN REFP REFN OUTP OUTN | StrongARM comparator with differential-difference input; it holds its decision while CK is high |
+| aub_cmpf | xschem | see the symbol | flash comparator: a StrongARM whose gates sample the terminated stage-6 halves through capacitors |
 | aub_amp1 | xschem, drawn | VDD VSS INP INN OFP OFN OSP OSN EN ENB VCB IB VFB VFBG | switched opamp of every stage |
 | aub_clkgen | xschem | VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB | non-overlapping phases with early phases and drivers |
 | aub_bias | xschem | VDD VSS IBIAS SPEED IB1 IB2 IB3 VCB VCMI | bias from the bench current, SPEED-switched, with the VCB replica |
 | aub_ladder | xschem | VREFP VREFN T1 .. T7 | rppd threshold ladder with MIM decoupling |
 | aub_stage_s1, aub_stage_s2, aub_stage_s3 | SPICE (spice/aub_stage.spice) | see the file | one 1.5-bit stage each |
-| aub_flash2 | SPICE (spice/aub_flash2.spice) | see the file | 2-bit flash and stage 6's termination |
+| aub_flash2 | SPICE (spice/aub_flash2.spice) | see the file | 2-bit flash on aub_cmpf and stage 6's termination |
 | aubpipe | SPICE (spice/aubpipe.spice) | VDD VSS VINP VINN VCM VREFP VREFN IBIAS CLK SPEED D0..D14 | the converter |
 | aub_correct | SystemVerilog (rtl/) | clk rst_n raw[14:0] code[7:0] valid | alignment and correction |
 
 Every stage uses the same amplifier, aub_amp1. Stages 2 to 6 first had smaller copies (aub_amp2 and aub_amp3), but once the output stage was sized to slew the worst step they came out equal to amp1, so one cell serves all six and its drawn layout is simulated in every stage. The amplifier's ports differ from the plan. CMR is gone, because the split-capacitor CMFB takes its reference from the voltages that the next stage forces on the output halves and needs only VCB. VFB (the CMFB capacitors' node) and VFBG (the output PMOS gates) are one node in use and are tied in the stage, but they are separate ports so that amp_ac can break the common-mode loop there. Stage 6's flash carries 100 fF on each output in place of a stage 7, because the amplifier's phase margin needs the load it was sized for.
 
-aub_amp1 and aub_fsw are drawn by layout/aub_amp1.tcl (Magic, with the kit's device generators) and simulated in every converter bench from their layout, extracted with capacitance only. Their own configuration, signoff/aub_amp1.toml, checks DRC and LVS and holds the amplifier's gain on its extracted layout alone.
+aub_amp1 and aub_fsw are drawn by layout/aub_amp1.tcl (Magic, with the kit's device generators) and simulated in every converter bench from their layout, extracted with capacitance only. Their own configuration, signoff/aub_amp1.toml, checks DRC and LVS and holds the amplifier's gain on Magic's extraction of the drawn cell alone. Magic writes every finger as a device of its own, which made the six amplifiers 1,128 PSP instances in place of 306, so the converter benches simulate layout/extract.tcl's netlist instead: the same Magic extraction with each transistor's fingers merged back into one device and every capacitor kept (signoff/aubpipe.toml gives it as the cell's `extracted` netlist, and the sign-off matches it against the schematic). On amp1_ac the two netlists agree within 0.12 dB at every corner (60.33 against 60.24 dB at tt).
+
+The flash compares the stage-6 output halves through capacitors (aub_cmpf). While stage 6 is off its termination forces the halves, and each comparator's gates sample them in a fixed proportion (S:F of 1:3, 2:2 and 3:1), so the thresholds are fractions of VREFP - VREFN and the common mode cancels. The ladder taps T2, T4 and T6 are not used by the flash.
 
 ![aub_amp1 layout](doc/aub_amp1_layout.png)
 
