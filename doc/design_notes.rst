@@ -464,6 +464,12 @@ whole dc64_5 run took 80,887 iterations (137,627 before). At ss_cold the 2 ns ca
 stopped the run at 22 ns, in the supply ramp, with "timestep too small", so dc64_5 now
 carries a pulse train that sets a breakpoint every 0.25 ns until the ramp ends.
 
+In the clean-clone run of commit 92fed14 a 64-level run took 890 to 950 CPU seconds at
+20 MS/s and 940 to 980 at 5 MS/s (1,900 and 3,300 before), and the whole of CI took 45
+minutes on eight cores. Within a cycle the quiet stretches now run at the 0.5 ns cap (4
+points in 2 ns), and the two clock edges take about 120 of the 206 points of a cycle,
+so the next savings must come from the edges or from fewer devices.
+
 Flash thresholds
 ----------------
 
@@ -601,29 +607,56 @@ Slow transistors with fast passives at -40 C take the sampler to 52.9 dB, under 
 failures). The flash bench did not finish at the crossings. Both stand in
 signoff/pending.
 
+The same crossings ran again on the present circuit (extracted amplifier with the NMOS
+reset half, 4 um stage-1 resets, the bias and flash of this round):
+
+============================== ======== ======== ======== ======= ======= ========
+Corner                         gain_db  pm_min   gain_end err_pct peak_v  sfdr_db
+============================== ======== ======== ======== ======= ======= ========
+ff, 1.08 V, 85 C, bcs          56.9     51.6     52.2     0.43    0.435   64.4
+ff, 1.08 V, 27 C, bcs          58.5     53.5     55.0     0.30    0.436   66.7
+ss, 1.32 V, 27 C, wcs          62.5     59.8     61.5     0.19    0.439   stopped
+ss, 1.08 V, -40 C, bcs         64.2     64.5     61.9     0.20    0.442   71.2
+ff, 1.32 V, 85 C, wcs          58.2     52.2     57.1     0.25    0.442   stopped
+============================== ======== ======== ======== ======= ======= ========
+
+amp_ac and residue ran before this round's bias change and sh_sfdr after it. Every
+figure meets its row. Two sampler runs stopped with "timestep too small, trouble with
+node vdd" 0.4 and 1.4 ns after a rising clock edge, the signature of the PSP NaN in
+"Stops just after the rising clock edge", so that fault is still in the circuit, and
+whether a run meets it depends on the run's step history.
+
+The flash bench ran at the five crossings after this round's changes: the largest
+threshold move is 2.7, 2.0, 2.1, 1.4 and 2.3 mV (in the order of the table), against
+the 15 mV row.
+
 Open failures
 -------------
 
-These are met and not mended yet; each stands in signoff/pending with its figure.
+These are met and not mended yet. Each one that misses a row stands in signoff/pending
+with its figure.
 
-The flash thresholds move 1.5 to 2.1 mV for each mV of stage-6 common mode (Flash
-thresholds above), so the 15 mV row is missed at every corner.
+The SPEED toggle at ss_cold takes 7 cycles against 4. One conversion, the second one
+sampled after the return to 20 MS/s, reads 151 for 153, and every other code is within
+1 LSB. It stayed at 7 cycles with the faster replica and with the NMOS half of the VCB
+reset, so neither VCB, IB3, the VFB reset nor the flash explains it. Note that the
+figure counts output cycles after the change, and the pipeline's 5.5 cycles of latency
+put any wrong conversion sampled after the change beyond the 4-cycle limit, so the row
+in effect asks for no wrong conversion at all.
 
-The stage-6 common mode now settles high, 52.7 mV at tt and 64.6 mV at ss_cold, although
-start-up itself takes 7 and 8 cycles. The kick capacitor was sized on stage 1 in the
-residue bench, where it left the common mode within 11 mV, and in the whole pipe each
-stage averages its own reference with the next stage's common mode, so the correction
-adds up along the pipe.
+The 64 levels at 20 MS/s meet their row at tt (0.98 LSB) and ff_hot (1.0 LSB) with no
+margin. Every level error is a single code at the ends of the range, where the
+amplifier's finite gain (57.7 dB at ff_hot, 56.5 dB at +-0.49 V) compresses the
+transfer. A longer output NMOS (16u/0.8 with 2u/0.8 below) raised the schematic gain at
+ff_hot to 61.2 dB but took the margin to 46 degrees, and 97 % cross-coupling on top of
+it gave 62.5 dB at 42.6 degrees, because both load the first-stage output.
 
-The sampler's held samples on the real stage 1 read 55.2 dB at ss_cold and 53.8 dB at
-ss_hot (third harmonic), where the same bench read 74.2 and 65.0 dB with the
-first-landing stage. The present stage has a larger input pair and a different bias,
-and the cause is not found yet.
+The first-stage margin depends on the difference of two near-equal conductances (R23),
+so device mismatch moves it by several degrees at ff_hot. The gain and the margin need
+the amplifier resized together, with its layout.
 
-At ff_hot the 64 levels read 1.016 LSB, and at tt exactly 1.0 LSB: the extracted
-amplifier holds 57.8 to 60.2 dB, under the 62 dB target, and every level error is a
-single code.
+The PSP NaN of "Stops just after the rising clock edge" is avoided, not removed: two
+crossed-corner sampler runs stopped with it.
 
-amp_ac at ss_cold loses five of its 32 operating points: gmin and source stepping
-fail and the transient operating point stops with "timestep too small", which voids the
-run. The same bench converged at ss_cold on the amplifier before its last resize.
+At the cold corners most of amp_ac's operating points still converge only through gmin
+stepping, and whether one converges directly depends on the run's history.

@@ -32,7 +32,7 @@ covering bench or part does not exist yet.
        connects both S plates to the VCM pin through aub_fsw.
      - startup bench from the stage-6 nodes at 0 V and at VDD, printing the stage-6
        common mode each cycle (row startup_cm6, 10 mV from cycle 4)
-     - Open: the stage-6 common mode settles 9 to 28 mV above 0.55 V and takes up to 13 cycles from VDD, so startup_cm6 reads 41 mV at tt and 218 mV at ss_cold
+     - Met: startup_cm6 reads 0.9, 4.6, 8.2 and 2.4 mV at tt, ss_cold, ss_hot and ff_hot, from the stage-6 nodes at 0 V and at VDD (clean-clone run of commit 92fed14)
    * - R2
      - The 64-level figure removes only the mean error, so codes at -1, 0 and +1 score
        1 + abs(mean). A 50 dB stage-1 gain alone spreads 0.9 LSB, and a 50 ohm
@@ -42,7 +42,7 @@ covering bench or part does not exist yet.
        at +-0.49 V output; 5 ohm reference sources; ladder at most 40 uA.
      - tests of the dc64 script with unbalanced -1/0/+1 sets in both orders; dc64 prints
        gain_err_pct; amp_ac prints gain_end_db
-     - Covered: the script's tests pass; amp1 holds 52.6 to 57.6 dB at +-0.49 V, under the 62 dB target, and dc64_20 misses by one code (1.016 LSB) at ff_hot
+     - Covered: the script's tests pass. dc64_20 reads 0.98, 0.91, 1.05 and 1.0 LSB (tt, ss_cold, ss_hot, ff_hot), so the row misses at ss_hot; every error is a single code
    * - R3
      - After the halves join, amp1 can face a 1.0 V differential step and, sized for a
        55 MHz crossover, needs 65 ns to slew it in a 19 ns budget.
@@ -51,7 +51,7 @@ covering bench or part does not exist yet.
        flip-around switch at most 500 ohm.
      - residue bench with +0.49 V then -0.49 V input; amp_ac with the real flip-around
        switch in the loop
-     - Met: 0.18 to 0.39 % of full scale over the four corners
+     - Met: 0.20 to 0.42 % of full scale over the four corners
    * - R4
      - A 1,000-device converter at the measured PSP speed needs 15 to 70 CPU minutes a
        64-level run, and the first lock implied 24 such runs.
@@ -60,7 +60,7 @@ covering bench or part does not exist yet.
        dc64_20; runs start settled, save only what they read and set their minutes
        from measurement.
      - timed runs, recorded in the design notes and the README
-     - Open: a 64-level run takes 21 to 22 CPU minutes at 20 MS/s and about 36 at 5 MS/s
+     - Open: see R19
    * - R5
      - The stage-1 comparators and the sampler see the input at different moments; skew
        plus offset can use up the 125 mV redundancy on a near-Nyquist input, and no DC
@@ -70,14 +70,14 @@ covering bench or part does not exist yet.
        sampler.
      - residue bench with a -0.5 dBFS near-Nyquist sine, printing the peak stage-1
        residue (row residue_peak, 0.45 V)
-     - Met at the four corners (0.436 to 0.441 V); open with mismatch, one of three seeds reads 0.455 V
+     - Met at the four corners (0.441 to 0.444 V) and with mismatch (three seeds at tt, 0.442 to 0.443 V)
    * - R6
      - The flash latched on the edge that turns stage 6 off, while the output devices
        dump their inner charge on the floating outputs.
      - Costs margin
      - Every comparator latches on its stage's early phase, before EN falls.
      - flash thresholds with EN switching and held
-     - not built
+     - Met: flash_shift, the larger of the EN and common-mode moves, reads 0.4 to 2.4 mV at the four corners
    * - R7
      - At the end levels stage 1 swings to 0.794 V and 0.306 V a side, leaving 0.286 V
        at ss_cold for the PMOS power switch and output device.
@@ -90,7 +90,7 @@ covering bench or part does not exist yet.
      - Costs margin
      - Stages 3 to 6 use 100 fF.
      - dc64_20_mismatch (three seeds)
-     - Met: three seeds read 0.97, 0.94 and 0.91 LSB
+     - Met: three seeds read 0.78, 0.94 and 0.53 LSB
    * - R9
      - The 25 MS/s stretch on the 20 MS/s bias leaves 14 ns of settling.
      - Cosmetic
@@ -118,7 +118,7 @@ covering bench or part does not exist yet.
      - amp_ac runs every amplifier with SPEED high and low from the bias block's real
        currents and reports the lowest gain and margins.
      - amp_ac
-     - Fixed: lowest gain 52.9 dB, lowest margins 57.2 degrees (differential) and 86.2 degrees (common mode), at ff_hot
+     - Fixed: every amplifier runs at both speeds in amp_ac; the lowest margins are 51.5 degrees (differential) and 89.2 degrees (common mode), at ff_hot and ss_cold
    * - R11
      - The power switches sat between the output devices and the outputs. Each turn-on
        swung the PMOS drain from VDD to 0.63 V and pulled the CMFB node down 56 mV, and
@@ -129,7 +129,7 @@ covering bench or part does not exist yet.
        self-cascode; one amplifier cell (aub_amp1) serves every stage.
      - amp_ac gain at balance and at +-0.49 V for every stage, both speeds and both
        decisions, every corner; startup_cm6
-     - Open: the switches sit at the rails and the 64 levels read 1.0, 0.91, 0.95 and 1.02 LSB (tt, ss_cold, ss_hot, ff_hot), against 3.0 LSB at ff_hot before the common-mode fix
+     - Fixed: the switches sit at the rails; the amplifier holds 57.7 to 65.3 dB at balance on its extracted layout
    * - R12
      - VCB could fall only through a 1.8 uA replica against 0.6 pF and three CMFB resets a
        half period, 40 mV a cycle from VDD, so the stage-6 common mode reached 0.55 V at
@@ -140,7 +140,7 @@ covering bench or part does not exist yet.
        The SPEED-switched mirror legs are pulled to VDD when off, so no bias node floats.
      - startup from the CMFB and stage-6 nodes at 0 V and at VDD (rows startup and
        startup_cm6); speed_toggle
-     - Open: start-up takes 7 cycles at tt and 8 at ss_cold from 0 V and from VDD, but the stage-6 common mode settles high, 52.7 mV at tt and 64.6 mV at ss_cold (startup_cm6), where the first landing read 41 and 176 mV
+     - Fixed: start-up takes 7 cycles at every corner from 0 V and from VDD, and the stage-6 common mode is within 8.2 mV of 0.55 V from cycle 4 (R22 and the faster bias nodes)
    * - R13
      - amp1 stayed under the planned 62 dB, and at ff_hot 1/(A beta) of 0.49 % put a
        0.31 LSB step at every stage-1 transition.
@@ -149,14 +149,14 @@ covering bench or part does not exist yet.
        The slewing current that the residue needs costs gain at the ends of the range at
        1.08 V, so the 62 dB target is met at balance at tt and ss_cold only.
      - amp_ac gain_end_db and gain_end_min_db; dc64_20 at every corner
-     - Open as a target: the extracted amplifier holds 57.8 to 60.2 dB at balance and 54.0 dB at +-0.49 V at ss_hot, under the 62 dB target, and dc64_20 reads 1.02 LSB at ff_hot
+     - Open as a target: 57.7 to 65.3 dB at balance and 54.9 dB at +-0.49 V at ss_hot on the extracted amplifier, under the 62 dB target; dc64_20 reads 1.05 LSB at ss_hot and 1.0 LSB at ff_hot
    * - R14
      - The flash thresholds moved 1.2 to 1.7 mV for each mV of stage-6 common mode, 47 mV
        for a 28 mV error at ss_cold, with no redundancy behind them.
      - Costs margin
      - R11 and R12 first, then the flash itself.
      - flash_th with the stage-6 common mode moved by +-28 mV (row flash_shift)
-     - Open: flash_shift reads 42 to 60 mV at the four corners (first-landing amplifiers), from the differential-difference comparator's 1.5 to 2.1 mV per mV of common mode
+     - Met: the flash compares through capacitors (aub_cmpf) and flash_shift reads 0.4 to 2.4 mV at the four corners and 1.4 to 2.7 mV at five crossed corners
    * - R15
      - Whole-converter runs at slow corners stopped with "timestep too small" 0.7 ns after
        a rising clock edge (dc64_5 at ss_cold, a near-Nyquist sine at ss_hot).
@@ -166,7 +166,7 @@ covering bench or part does not exist yet.
        root returned NaN (design notes, "Stops just after the rising clock edge"). The
        chains now end in drivers sized for their 40 to 85 fF.
      - dc64_5 at every corner; `make sine-corners`
-     - Fixed: with the resized drivers, dc64_5 at ss_cold and the near-Nyquist sine at ss_hot run through on the first-landing circuit (0 LSB and 47.4 dB). In the clean-clone run on the present circuit dc64_5 reads 0, 0, 0 and 1.0 LSB (tt, ss_cold, ss_hot, ff_hot) with both over-range levels exact
+     - Fixed for the locked corners: every converter run of the clean-clone run finished. The PSP NaN is avoided, not removed: two sampler runs at crossed corners stopped with it
    * - R16
      - The peak-residue rows read the sine's amplitude, not the redundancy: a comparator
        error up to about 97 mV would not raise the peak.
@@ -174,7 +174,7 @@ covering bench or part does not exist yet.
      - The residue bench also prints the largest threshold violation of the stage-1
        decisions.
      - residue (rows threshold_miss and threshold_miss_mismatch, 100 mV)
-     - Met at the four corners: the largest violation is 0 to 3.1 mV. With mismatch (three seeds at tt) it is 21.2, 21.2 and 0 mV
+     - Met at the four corners: the largest violation is 0 to 3.3 mV. With mismatch (three seeds at tt) it is 0, 2.9 and 0 mV
    * - R17
      - amp_ac's common-mode margin passed an inverted loop (260 to 272 degrees at
        ss_cold), the fixture gave every stage stage-1 switch sizes, and only d = +1 ran.
@@ -183,7 +183,7 @@ covering bench or part does not exist yet.
        peaks, and a loop that starts more than 30 degrees off 0 fails the run. Each stage
        has its own sub-DAC switches, and d = 0 runs beside d = +1.
      - amp_ac; the tcltest case amp-inverted-loop
-     - Fixed: the inverted-loop case fails as it must; the lowest margins are 53.6 degrees (differential, ff_hot) and 89.3 degrees (common mode). The amp_ac run at ss_cold lost four of its operating points ("timestep too small" in the transient operating point), so that corner has no value
+     - Fixed: the inverted-loop case fails as it must; every operating point converges at the four corners, with a balance check; least margins 51.5 degrees (differential, ff_hot) and 89.2 degrees (common mode)
    * - R18
      - The leaf schematics had no wire loads, and sh_sfdr loaded the sampler with a
        linear 25 fF.
@@ -191,7 +191,7 @@ covering bench or part does not exist yet.
      - aub_amp1 and aub_fsw are drawn and simulated from their extracted layout; the other
        cells carry wire estimates; sh_sfdr drives the real stage 1.
      - amp_ac, residue, sh_sfdr at every corner
-     - Covered: amp_ac and residue run on the extracted aub_amp1 and aub_fsw. sh_sfdr on the real stage 1 reads 63.8, 55.2, 53.8 and 67.0 dB (tt, ss_cold, ss_hot, ff_hot), under the 58 dB row at the slow corners, where the first-landing stage read 74.2 and 65.0 dB; the cause is not found yet
+     - Met: sh_sfdr on the real stage 1 reads 70.3, 75.0, 72.6 and 66.6 dB (tt, ss_cold, ss_hot, ff_hot) with the 4 um stage-1 resets
    * - R19
      - A 64-level run cost 21 CPU minutes at 20 MS/s and 36 at 5 MS/s, and CI took 71 of
        its 120 minutes.
@@ -199,7 +199,7 @@ covering bench or part does not exist yet.
      - aub_fsw 12 to 9 devices, aub_cmp 23 to 21, one bench fixture, shorter start-up
        runs, every converter bench printing its CPU seconds and Newton iterations.
      - the README's CPU table and the clean-clone CI time
-     - Open: a 64-level run takes about 1,900 CPU seconds at 20 MS/s and 3,200 to 3,500 at 5 MS/s on the extracted amplifier, and the clean-clone CI run was still in its mismatch samples after 90 minutes on eight cores (other runs shared the machine)
+     - Open: a 64-level run takes 890 to 920 CPU seconds at 20 MS/s and 940 to 980 at 5 MS/s on eight shared cores (1,900 and 3,300 before), against 600; see the README for the CI time
    * - R20
      - An input 2 LSB over the top of the range with its common mode 50 mV high stopped a
        tt run, so the input common-mode range was under 50 mV on one side.
@@ -207,7 +207,7 @@ covering bench or part does not exist yet.
      - The same driver fault as R15; no bootstrap junction takes part.
      - sh_sfdr with the input common mode at VCM +-50 mV and the input up to 2 LSB over
        the range; `make dc64-cm`
-     - Fixed with R15: the 64 levels with the common mode 50 mV high read 0 LSB at tt on the first-landing circuit. The sh_sfdr runs at VCM +-50 mV and `make dc64-cm` have not been run on the present circuit
+     - Covered: sh_sfdr with the input common mode at VCM - 50 mV and VCM + 50 mV and the peaks 2 LSB over the full scale reads 64.7 dB or more at the four corners (`make sh-range` cases); `make dc64-cm` was not run on the present circuit
 
 Review of the second landing
 ----------------------------
@@ -240,7 +240,7 @@ case. No limit was eased.
        twice the always-on leg, so the 20 MS/s tail currents stay close to those the
        amplifier was sized on.
      - amp_ac at every corner and both speeds; power_20 and power_5
-     - Fixed: the pull-up nodes sit at 0 V at SPEED high and at VDD at SPEED low by construction; power at 20 MS/s fell from 2.59 to 2.36 mW at tt (dc64_20, `signoff sim`). No DC bench of aub_bias alone was built
+     - Fixed: the pull-up nodes sit at 0 V at SPEED high and at VDD at SPEED low by construction; power at 20 MS/s fell from 2.59 to 2.36 mW at tt (dc64_20, clean-clone run). The SPEED toggle now misses at ff_hot too (6 cycles), which may come from the source nodes swinging from VDD to 0 V when SPEED rises; that is not shown. No DC bench of aub_bias alone was built
    * - R22
      - The VCB reset switch, a PMOS with VCB (0.44 V) on its source, is 133 kohm at
        ss_cold: a 42 ns time constant on VFB against a 23 ns off phase, so half of a
@@ -250,7 +250,7 @@ case. No limit was eased.
      - An NMOS half (1 um, gate ENB) with its own half-size dummy beside the PMOS, drawn
        in the amplifier's layout.
      - startup at every corner (row startup_cm6)
-     - Fixed: startup_cm6 reads 0.9, 4.6, 8.2 and 2.4 mV at tt, ss_cold, ss_hot and ff_hot (`signoff sim`, with the replica change of the design notes), where it read 53 to 65 mV
+     - Fixed: startup_cm6 reads 0.9, 4.6, 8.2 and 2.4 mV at tt, ss_cold, ss_hot and ff_hot (clean-clone run, with the replica change of the design notes), where it read 53 to 65 mV
    * - R23
      - The 94 % cross-coupled first-stage load leaves a net conductance of about 0.06 of
        the diode's gm, so a few percent of gm mismatch moves the first-stage pole by tens
@@ -261,4 +261,4 @@ case. No limit was eased.
        more margin by design (with 85 % the nominal margin is 62 degrees and the gain
        54.5 dB at ff_hot).
      - project row amp_pm_mismatch (amp_ac, three fixed-seed samples at ff_hot)
-     - Open: the least nominal margin is 51.5 degrees at ff_hot, and the sign-off's three seeds read 50.2 to 51.8 degrees there, which meets the row, while the review's own six seeds read under 50 in three cases. The fix is an amplifier redesign with a new layout, not made in this round
+     - Open: the least nominal margin is 51.5 degrees at ff_hot, and the project row amp_pm_mismatch reads 48.5, 51.6 and 52.9 degrees over the sign-off's three seeds there, so it misses and stands in signoff/pending. The fix is an amplifier resize with a new layout, not made in this round

@@ -17,50 +17,55 @@ Every amplifier is a switched opamp. Its output stage is off while its stage sam
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit bf2b260 (`signoff run signoff/aubpipe.toml`), with the correction logic in the loop through d_cosim. aub_amp1 and aub_fsw are simulated from their extracted layout (capacitance only) in every bench, so every figure that involves them is an extracted one; every other cell is its schematic with estimated wire loads. Transient runs are noiseless. Figures in bold miss their limit or target and are listed in signoff/pending. The clean-clone run had not reached the mismatch samples, the flash thresholds and the SPEED toggle when these notes were written. The mismatch and toggle figures below are from `signoff sim` runs of the same commit, and the flash figures from runs on the first-landing amplifiers.
+The figures below come from a clean-clone run of `.ci/run` at commit 92fed14 (`signoff run signoff/aubpipe.toml`, empty HOME, eight cores), with the correction logic in the loop through d_cosim. aub_amp1 and aub_fsw are simulated from their extracted layout (capacitance only) in every bench, so every figure that involves them is an extracted one, although the sign-off's table calls the configuration's runs "schematic"; every other cell is its schematic with estimated wire loads. Transient runs are noiseless. Figures in bold miss their limit and are listed in signoff/pending. After that run only this README, the design notes, the design review and signoff/pending changed.
 
 | Row (bench.figure) | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Amplifier DC gain, stage 1 (amp_ac.gain_db), extracted | >= 50 dB | 60.2 | **no value** | 59.1 | 57.8 |
-| Gain at +-0.49 V output, every stage (amp_ac.gain_end_min_db), extracted | 62 dB target | **59.0** | **no value** | **54.0** | **56.9** |
-| Phase margin, stage 1 (amp_ac.pm_deg), extracted | >= 50 deg | 58.1 | **no value** | 62.7 | 53.6 |
-| Least margin, every stage (amp_ac.pm_min_deg), extracted | >= 50 deg | 58.1 | **no value** | 62.7 | 53.6 |
-| Least common-mode margin (amp_ac.cm_pm_min_deg), extracted | >= 45 deg | 89.5 | **no value** | 89.3 | 90.2 |
-| Stage-1 residue error (residue.err_pct), extracted | <= 0.5 %FS | 0.21 | 0.23 | 0.42 | 0.31 |
-| Peak stage-1 residue (residue.residue_peak_v), extracted | <= 0.45 V | 0.436 | 0.430 | 0.426 | 0.438 |
-| Stage-1 threshold violation (residue.threshold_miss_mv), extracted | <= 100 mV | 0.0 | 0.0 | 0.0 | 3.1 |
-| Sampler SFDR (sh_sfdr.sfdr_db) | >= 58 dB | 63.8 | **55.2** | **53.8** | 67.0 |
-| Flash threshold shift (flash_th.shift_mv), first-landing amplifiers | <= 15 mV | **44.3** | **59.8** | **52.1** | **41.6** |
-| 64 levels at 20 MS/s (dc64_20.err_lsb) | <= 1 LSB | 1 | 0.906 | 0.953 | **1.02** |
+| Amplifier DC gain, stage 1 (amp_ac.gain_db), extracted | >= 50 dB | 60.5 | 65.3 | 59.9 | 57.7 |
+| Gain at +-0.49 V output, every stage (amp_ac.gain_end_min_db), extracted | 62 dB target | 59.1 | 63.1 | 54.9 | 56.5 |
+| Phase margin, stage 1 (amp_ac.pm_deg), extracted | >= 50 deg | 56.4 | 65.4 | 61.5 | 51.5 |
+| Least margin, every stage (amp_ac.pm_min_deg), extracted | >= 50 deg | 56.4 | 65.4 | 61.5 | 51.5 |
+| Least common-mode margin (amp_ac.cm_pm_min_deg), extracted | >= 45 deg | 89.5 | 89.2 | 89.3 | 90.2 |
+| Stage-1 residue error (residue.err_pct), extracted | <= 0.5 %FS | 0.20 | 0.42 | 0.33 | 0.33 |
+| Peak stage-1 residue (residue.residue_peak_v), extracted | <= 0.45 V | 0.442 | 0.444 | 0.441 | 0.441 |
+| Stage-1 threshold violation (residue.threshold_miss_mv), extracted | <= 100 mV | 2.9 | 0.0 | 0.0 | 3.3 |
+| Sampler SFDR (sh_sfdr.sfdr_db) | >= 58 dB | 70.3 | 75.0 | 72.6 | 66.6 |
+| Flash threshold shift (flash_th.shift_mv) | <= 15 mV | 0.54 | 1.95 | 0.43 | 2.35 |
+| 64 levels at 20 MS/s (dc64_20.err_lsb) | <= 1 LSB | 0.98 | 0.91 | **1.05** | 1.0 |
 | Over-range levels, 20 MS/s (dc64_20.overrange_miss) | 0 | 0 | 0 | 0 | 0 |
 | 64 levels at 5 MS/s (dc64_5.err_lsb) | <= 1 LSB | 0 | 0 | 0 | 1 |
 | Over-range levels, 5 MS/s (dc64_5.overrange_miss) | 0 | 0 | 0 | 0 | 0 |
-| Start-up (startup.cycles) | <= 16 cycles | 7 | 8 | 7 | not finished |
-| Stage-6 common mode from cycle 4 (startup.cm6_err_mv) | <= 10 mV | **53** | **65** | **60** | not finished |
-| SPEED toggle (speed_toggle.cycles) | <= 4 cycles |  | **no value** |  | 1 |
-| Power at 20 MS/s (dc64_20.power_mw) | <= 3.6 mW at tt | 2.59 | 1.77 | 2.14 | 3.37 |
-| Power at 5 MS/s (dc64_5.power_mw) | <= 1.0 mW at tt | 0.80 | 0.49 | 0.62 | 1.14 |
-| Sine, 31/64 fs, -0.5 dBFS (sine.sinad_db) | >= 47 dB | 48.8 |  |  |  |
-| Stretch: 64 levels at 25 MS/s (dc64_25.err_lsb) | <= 1 LSB | 1 |  |  |  |
+| Start-up (startup.cycles) | <= 16 cycles | 7 | 7 | 7 | 7 |
+| Stage-6 common mode from cycle 4 (startup.cm6_err_mv) | <= 10 mV | 0.9 | 4.6 | 8.2 | 2.4 |
+| SPEED toggle (speed_toggle.cycles) | <= 4 cycles |  | **7** |  | **6** |
+| Power at 20 MS/s (dc64_20.power_mw) | <= 3.6 mW at tt | 2.36 | 1.54 | 1.86 | 3.25 |
+| Power at 5 MS/s (dc64_5.power_mw) | <= 1.0 mW at tt | 0.85 | 0.52 | 0.66 | 1.21 |
+| Sine, 31/64 fs, -0.5 dBFS (sine.sinad_db) | >= 47 dB | 49.5 |  |  |  |
+| Stretch: 64 levels at 25 MS/s (dc64_25.err_lsb) | <= 1 LSB | 0.98 |  |  |  |
 
-With mismatch (three fixed seeds at tt, `signoff sim ... residue --samples 3`) the peak stage-1 residue is 0.438, 0.438 and 0.440 V and the largest threshold violation 21.2, 21.2 and 0 mV. The sampler SFDR misses its row at the slow corners since the bench drives the real stage 1 (the first-landing stage read 74.2 and 65.0 dB there), and the cause is not found yet. The flash threshold shift was measured on the first-landing amplifiers at 44.3, 59.8, 52.1 and 41.6 mV (tt, ss_cold, ss_hot, ff_hot). The SPEED toggle, from a `signoff sim` run of the same commit, settles in 1 cycle at ff_hot, while at ss_cold the codes back at 20 MS/s still step between 152 and 155 (for 153) at the end of the record, so that run gives no value. The amp_ac run at ss_cold is void, because five of its 32 operating points did not converge. Power limits hold at tt only; the other corners are shown for reference.
+With mismatch (three fixed seeds at tt) the 64 levels read 0.78, 0.94 and 0.53 LSB, the peak stage-1 residue 0.442 to 0.443 V and the largest threshold violation 0, 2.9 and 0 mV. The residue error, which its row judges without mismatch, reads 0.49, 0.64 and 0.28 %FS on those seeds, because amp1's offset is part of it. With mismatch at ff_hot the least phase margin reads 48.5, 51.6 and 52.9 degrees, so the project row amp_pm_mismatch misses (review finding R23). Power limits hold at tt only; the other corners are shown for reference.
 
+The 64 levels at ss_hot read four codes one high, at levels 64 codes apart, and the top level one low, where the amplifier holds 54.9 dB at +-0.49 V. The SPEED toggle settles at once when the converter slows down, but on the return to 20 MS/s one conversion (the first at ff_hot, the second at ss_cold) reads 151 for 153. The figure counts output cycles after the change, so with 5.5 cycles of latency any wrong conversion after a change reads as more than 4 cycles.
 
-The amplifier's own configuration, signoff/aub_amp1.toml, passes on the drawn cell (DRC clean, LVS matched, the planted layout fault caught), with amp1_ac.gain_db of 60.2, 64.6, 59.1 and 57.8 dB at tt, ss_cold, ss_hot and ff_hot on the extracted layout. The gain target of the plan (62 dB at +-0.49 V output) is not met: the output stage runs the current that the worst residue step needs at ss_cold, and at 1.08 V that leaves the PMOS stack too little headroom at the top of the range.
+The input common mode may sit anywhere within 50 mV of VCM: sh_sfdr with the input common mode at VCM - 50 mV and at VCM + 50 mV and the peaks 2 LSB beyond the full scale reads 64.7 dB or more at the four corners (the cases of `make sh-range`, run one by one with `signoff sim` on the circuit of this round before the bias changes). `make dc64-cm` and `make sine-corners` were not run on the present circuit.
 
-CPU seconds and Newton iterations of each whole-converter run, one thread each with eight runs sharing the machine:
+Each block's short bench also ran once at five crossings of the specification's ranges (design notes, "Crossed corners"). Every figure met its row there, but two sampler runs stopped with the PSP NaN of the clock edge (ss at 1.32 V and 27 C, ff at 1.32 V and 85 C with slow passives).
+
+The amplifier's own configuration, signoff/aub_amp1.toml, passes on the drawn cell (DRC clean, LVS matched, the planted layout fault caught), with amp1_ac.gain_db of 60.4, 65.2, 59.8 and 57.7 dB at tt, ss_cold, ss_hot and ff_hot on Magic's extraction of the layout. The gain target of the plan (62 dB at +-0.49 V output) is not met.
+
+CPU seconds and Newton iterations of each whole-converter run in the clean-clone run, one thread each with up to eight runs sharing the machine:
 
 | Run | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| dc64_20 | 1906 s, 76,524 | 1897 s, 79,562 | 1858 s, 76,283 | 1841 s, 78,650 |
-| dc64_5 | 3316 s, 137,627 | 3463 s, 140,720 | 3227 s, 134,026 | 3518 s, 139,581 |
-| dc64_25 | 2048 s, 72,946 |  |  |  |
-| sine | 2268 s, 76,813 |  |  |  |
-| startup | 826 s, 41,515 | 1161 s, 42,417 | 1559 s, 40,875 | not finished |
-| speed_toggle (`signoff sim`) |  | no value |  | 1626 s, 40,494 |
+| dc64_20 | 889 s, 76,233 | 947 s, 79,293 | 893 s, 76,547 | 922 s, 81,022 |
+| dc64_20, mismatch seeds 1 to 3 | 840 s, 833 s, 756 s |  |  |  |
+| dc64_5 | 942 s, 85,543 | 946 s, 88,746 | 949 s, 85,364 | 982 s, 89,435 |
+| dc64_25 | 859 s, 72,721 |  |  |  |
+| sine | 891 s, 76,649 |  |  |  |
+| startup (two runs) | 489 s, 41,175 | 502 s, 41,801 | 481 s, 40,979 | 497 s, 43,579 |
+| speed_toggle |  | 388 s, 41,445 |  | 387 s, 42,151 |
 
-
-The clean-clone run of `.ci/run` (commit bf2b260, empty HOME, eight cores) had passed its tests and the drawn amplifier's configuration (SIGNOFF PASS) and was still in the converter's mismatch samples after 90 minutes, with other runs sharing the machine, when these notes were committed. Its spec check is dominated by the 64-level runs, so CI exceeds the 200 CPU-minute aim by about three times; this is listed in signoff/pending.
+The whole clean-clone run of `.ci/run` took 2,685 s (45 minutes) on eight cores, with one other simulation sharing the machine for its first half, and its analyses added up to about 310 CPU minutes. A 64-level run costs about 15 CPU minutes at either speed, against the 10 that the plan aims at, and CI stays over its 200 CPU-minute aim; both are listed in signoff/pending. That run ended SIGNOFF FAIL only on its pending list: the project row amp_pm_mismatch missed without a pending row, and the mismatch samples of dc64_20, listed as pending, met. The list now has both right.
 
 ## Use
 
