@@ -65,7 +65,7 @@ CPU seconds and Newton iterations of each whole-converter run in the clean-clone
 | startup (two runs) | 489 s, 41,175 | 502 s, 41,801 | 481 s, 40,979 | 497 s, 43,579 |
 | speed_toggle |  | 388 s, 41,445 |  | 387 s, 42,151 |
 
-The whole clean-clone run of `.ci/run` took 2,685 s (45 minutes) on eight cores, with one other simulation sharing the machine for its first half, and its analyses added up to about 310 CPU minutes. A 64-level run costs about 15 CPU minutes at either speed, against the 10 that the plan aims at, and CI stays over its 200 CPU-minute aim; both are listed in signoff/pending. That run ended SIGNOFF FAIL only on its pending list: the project row amp_pm_mismatch missed without a pending row, and the mismatch samples of dc64_20, listed as pending, met. The list now has both right.
+The whole clean-clone run of `.ci/run` took 2,685 s (45 minutes) on eight cores, with one other simulation sharing the machine for its first half, and its analyses added up to about 310 CPU minutes. A 64-level run costs about 15 CPU minutes at either speed, against the 10 that the plan aims at, and CI stays over its 200 CPU-minute aim; both are listed in signoff/pending. That run ended SIGNOFF FAIL only on its pending list: the project row amp_pm_mismatch missed without a pending row, and the mismatch samples of dc64_20, listed as pending, met. The list now has both right: a second clean-clone run, of commit 476976b (the figures above, the list and these notes), ended SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe in 2,871 s, with `.ci/run` exiting 0. Its figures equal the first run's except sh_sfdr (within 0.35 dB) and a few start-up and residue readings in the fourth to sixth digit, so the runs are not bit-exact from one to the next.
 
 ## Use
 
@@ -112,7 +112,7 @@ Figures still unmet, and parts not built yet, are listed in signoff/pending.
 
 Every stage uses the same amplifier, aub_amp1. Stages 2 to 6 first had smaller copies (aub_amp2 and aub_amp3), but once the output stage was sized to slew the worst step they came out equal to amp1, so one cell serves all six and its drawn layout is simulated in every stage. The amplifier's ports differ from the plan. CMR is gone, because the split-capacitor CMFB takes its reference from the voltages that the next stage forces on the output halves and needs only VCB. VFB (the CMFB capacitors' node) and VFBG (the output PMOS gates) are one node in use and are tied in the stage, but they are separate ports so that amp_ac can break the common-mode loop there. Stage 6's flash carries 100 fF on each output in place of a stage 7, because the amplifier's phase margin needs the load it was sized for.
 
-aub_amp1 and aub_fsw are drawn by layout/aub_amp1.tcl (Magic, with the kit's device generators) and simulated in every converter bench from their layout, extracted with capacitance only. Their own configuration, signoff/aub_amp1.toml, checks DRC and LVS and holds the amplifier's gain on Magic's extraction of the drawn cell alone. Magic writes every finger as a device of its own, which made the six amplifiers 1,128 PSP instances in place of 306, so the converter benches simulate layout/extract.tcl's netlist instead: the same Magic extraction with each transistor's fingers merged back into one device and every capacitor kept (signoff/aubpipe.toml gives it as the cell's `extracted` netlist, and the sign-off matches it against the schematic). On amp1_ac the two netlists agree within 0.12 dB at every corner (60.33 against 60.24 dB at tt).
+aub_amp1 and aub_fsw are drawn by layout/aub_amp1.tcl (Magic, with the kit's device generators) and simulated in every converter bench from their layout, extracted with capacitance only. Their own configuration, signoff/aub_amp1.toml, checks DRC and LVS and holds the amplifier's gain on Magic's extraction of the drawn cell alone. Magic writes every finger as a device of its own, which made the six amplifiers 1,128 PSP instances in place of 306, so the converter benches simulate layout/extract.tcl's netlist instead: the same Magic extraction with each transistor's fingers merged back into one device and every capacitor kept (signoff/aubpipe.toml gives it as the cell's `extracted` netlist, and the sign-off matches it against the schematic). On amp1_ac the two netlists agree within 0.08 dB at every corner (60.49 against 60.43 dB at tt, `signoff sim` of a scratch configuration that gives the merged netlist to the amplifier's own bench).
 
 The flash compares the stage-6 output halves through capacitors (aub_cmpf). While stage 6 is off its termination forces the halves, and each comparator's gates sample them in a fixed proportion (S:F of 1:3, 2:2 and 3:1), so the thresholds are fractions of VREFP - VREFN and the common mode cancels. The ladder taps T2, T4 and T6 are not used by the flash.
 
