@@ -36,7 +36,7 @@ build/cosim/aub_cosim.so: rtl/aub_correct.sv rtl/aub_cosim.v
 
 # The README's test command: measurement-script tests, then the sign-off of every configuration
 .PHONY: test test-meas signoff
-test: test-meas signoff
+test: test-meas test-extract signoff
 
 test-meas:
 	tclsh tests/meas/all.tcl
@@ -96,7 +96,47 @@ build/layout/aub_amp1.pex.spice: build/layout/aub_amp1.gds layout/extract.tcl bu
 	  layout/extract.tcl </dev/null >build/layout/extract.log 2>&1
 	@test -s $@ || { cat build/layout/extract.log; echo "no extraction of aub_amp1"; exit 1; }
 
+# A second extraction must give the same netlist, byte for byte, so that two builds of one
+# commit simulate alike
+.PHONY: test-extract
+test-extract: build/layout/aub_amp1.pex.spice
+	CELL=aub_amp1 GDS=build/layout/aub_amp1.gds OUT=build/layout/aub_amp1.repeat.spice \
+	  PORTS="$$(sed -n 's/^\.subckt aub_amp1 //p' build/xschem/aub_amp1.spice)" \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/extract.tcl </dev/null >build/layout/repeat.log 2>&1
+	cmp build/layout/aub_amp1.pex.spice build/layout/aub_amp1.repeat.spice
+
 layout-plot: doc/aub_amp1_layout.png
 
 doc/aub_amp1_layout.png: build/layout/aub_amp1.gds layout/plot.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/plot.py
+
+# Correction logic through the kit's stock OpenROAD flow at 40 ns (build/flow)
+.PHONY: flow
+flow:
+	tclsh scripts/flow.tcl
+
+# Power of each block at tt and both speeds, from a copy of the converter with a metered
+# supply net for each block (recorded in the datasheet, not part of CI)
+.PHONY: power-blocks
+power-blocks: all
+	tclsh scripts/power_blocks.tcl
+	signoff sim build/power/aubpipe.toml power_20 power_5 --corner tt --samples 0 \
+	  -j 2 --out build/signoff/power-blocks
+
+# Long model records at every corner from the model bench's block runs: INL and DNL by the
+# sine histogram, SNDR, SFDR and ENOB of a 16,384-sample spectrum, and their plots at the
+# worst corner in build/model-records (recorded in the datasheet, not part of CI)
+.PHONY: model-records
+model-records: all
+	rm -rf build/signoff/model-records build/model-records
+	-signoff sim signoff/aubpipe.toml model --corner tt,ss_cold,ss_hot,ff_hot \
+	  -j 4 --out build/signoff/model-records
+	tclsh scripts/model_records.tcl build/signoff/model-records build/model-records
+	tclsh scripts/plots.tcl - build/model-records build/model-records
+
+# The datasheet's plots (doc/*.png) from the last `signoff run` of aubpipe and the model
+# records; needs gnuplot
+.PHONY: plots
+plots:
+	tclsh scripts/plots.tcl build/signoff/aubpipe doc build/model-records

@@ -244,6 +244,17 @@ foreach stage 1 2 3 6
       meas ac crossover when loop_db=0 fall=1 from=10k
       meas ac phase_x find loop_phase when loop_db=0 fall=1 from=10k
 
+      * stage 1, +1, 20 MS/s curve for the datasheet
+      if $stage = 1
+        if $dvalue = 1
+          if $svalue = 1
+            set wr_singlescale
+            set wr_vecnames
+            wrdata loop_a1ph.txt loop_db loop_phase
+          end
+        end
+      end
+
       let tv = -{$cm_voltage_plot}.v(cfb)/{$cm_voltage_plot}.v(vfbg)
       let ia = i(vc)
       let cm_gain = -(1 + ia*(1 + tv))/(2 + tv + ia*(1 + tv))

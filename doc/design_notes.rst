@@ -630,6 +630,106 @@ The flash bench ran at the five crossings after this round's changes: the larges
 threshold move is 2.7, 2.0, 2.1, 1.4 and 2.3 mV (in the order of the table), against
 the 15 mV row.
 
+Runs that differed between clean clones
+---------------------------------------
+
+Two clean-clone runs of one commit gave figures that differed in the fourth to sixth
+digit (sh_sfdr by up to 0.35 dB), and a 64-level figure that sits at a code boundary
+can then pass in one run and fail in the next. The cause was the extracted amplifier:
+Magic lists the capacitors of a flat extraction in an order that changes from one
+process to the next (the same 361 capacitors, in another order, in two clones), and
+ngspice's matrix and its rounding follow the netlist's order. Two `signoff sim` runs of
+one build were identical to the last byte. layout/extract.tcl now writes the merged
+devices and the capacitors sorted, with the capacitors renumbered, and `make
+test-extract` extracts the amplifier a second time and compares the netlists byte for
+byte. With the sorted netlist, dc64_20 reads 1.0, 1.047 and 1.0 LSB at ff_hot, ss_hot
+and at ff_hot for dc64_5, as the last clean clone did.
+
+Amplifier gain at the ends of the range, third round
+----------------------------------------------------
+
+The 64-level misses at ss_hot and ff_hot are the finite-gain pattern of a 1.5-bit pipe:
+a code one low just below each stage-1 threshold and one high just above it, and at
+both ends of the range, where stages 1 to 4 all carry residues near 0.48 V, a run of
+codes compressed towards the middle. At ff_hot the pattern is symmetric (four codes
+high at the bottom, four low at the top), so its mean is zero and the figure reads
+exactly 1.0. The residue bench at tt shows the stage-1 transfer 0.4 % short of 2 across
+the range, which is about 1/(A beta) with the amplifier's 60.5 dB.
+
+A sweep of amplifier sizes on the schematic (stage 1 in its amplify configuration,
+amp_ac's fixture, both speeds and both decisions) gave, at ff_hot and ss_hot:
+
+======================================== ========== ========== ========== ==========
+Change from the drawn amplifier          ff_hot     ff_hot     ss_hot     ff_hot
+                                         gain (dB)  at 0.49 V  at 0.49 V  margin
+======================================== ========== ========== ========== ==========
+none (schematic)                         57.9       56.7       55.0       54.4
+output PMOS twice as wide                58.0       57.1       57.5       54.6
+and output NMOS 0.7 um long              58.9       57.7       56.6       45.6
+and input pair 0.35 um long              58.0       57.1       57.6       53.7
+and loads 0.9 um long                    58.8       57.9       59.6       47.9
+and top output NMOS 1 um long            58.0       56.9       57.1       44.2
+and 100 % cross-coupling                 59.2       58.3       58.9       51.1
+and 90 % cross-coupling                  56.2       55.2       55.6       59.8
+and input pair 63 um wide                57.2       56.3       56.9       51.9
+======================================== ========== ========== ========== ==========
+
+Every change that adds gain at ff_hot either loads the first-stage output (longer
+output NMOS or loads) or raises the first-stage gain, and both cost margin at ff_hot,
+where it is already the least. A longer top device of the output self-cascode did not
+lower its output conductance, because the bottom device then ran deeper into triode.
+The wider output PMOS is free of margin and adds 2.5 dB at ss_hot, but it doubles the
+gate charge that the output stage dumps on VFB at turn-on, which the kick capacitor and
+the VCB offset were sized for, and its 64-level run at ff_hot on the extracted layout
+read 1.016 LSB (seven codes off). It was not taken. The 62 dB at +-0.49 V that the plan
+asks for needs a change of the output stage itself, not a resize, and stands in
+signoff/pending with dc64_20.
+
+SPEED toggle
+------------
+
+The wrong code after the return to 20 MS/s was the last sample taken at 5 MS/s, not a
+fast one. VCB must fall 89 mV (ss_cold) to 128 mV (ff_hot) between the speeds. The IB
+lines slewed for 30 to 40 ns, because their diode legs ran 1 to 3 uA into the tail
+gates, and the replica added its own lag, so VCB took 50 to 75 ns. Every CMFB reset in
+the first three fast cycles then set the stage outputs' common mode 50 to 110 mV low,
+and the stage comparators' thresholds move with their input common mode (the 125 mV
+threshold of aub_cmp reads 200 mV at ss_cold with the inputs at 0.50 V). Stages 2 and 4
+chose 0 where +1 was due, stage 4's residue went over range and the code read 151. An
+ideal VCB step at the SPEED edge alone gave 153 throughout. At ff_hot a second effect
+showed once VCB was fast: the amplifiers that are on when SPEED rises saw their current
+triple mid-phase and ended that phase up to 190 mV low in common mode.
+
+The bias lines now have four times the mirror legs (IB1 to IB3 settle in about 12 ns),
+the switched legs are switched on the drain side without pull-ups, and a 0.8 pF MIM
+capacitor from VCB to an inverted SPEED steps VCB by about 9 % of VDD at each SPEED
+edge. Each stage passes its tail bias through a transmission gate that is open only
+while the amplifier is off, so a SPEED change reaches an amplifier together with the
+VCB that its CMFB is reset to. speed_toggle reads 1 cycle at ss_cold and at ff_hot
+(scratch runs of `signoff sim`), and residue, amp_ac and startup at tt moved by under
+0.01 %FS, 0.02 dB and 2 mV.
+
+Model and logic
+---------------
+
+The first .noise runs of the model bench printed empty totals, because the noise
+command named the input node instead of its source. ngspice's wrdata wrote into the
+project root until the bench changed into its run folder. Icarus 13 compares strings in
+a case statement wrongly and goes on, so parameter loading silently failed and every
+run read 39.7 dB; the model compares with if and else, and both runners fail on any
+vvp error or fatal line. Icarus has no associative arrays, so logic_tb uses fixed ones.
+
+The reset test first held its reset long enough for the clock to flush a register whose
+reset had been removed, so that mutant read no unknown output. The first reset is now a
+short pulse with no clock edge inside it.
+
+In the flow, OpenSTA's worst slack came back in seconds and printed as 0.0000 until it
+was converted to the user unit. With CTS_BUF_DISTANCE at 100 the clock root drove all 16
+leaf buffers against the Liberty fanout limit of 8, and 50 um gives it 4. The platform
+reads the synthesis period only from a `set clk_period` line, so ABC first ran with
+`-D 0`. At a placement density of 0.60 the router spent 93 s in one pass on two Metal3
+spacing violations, and at 0.50 routing takes 20 s.
+
 Open failures
 -------------
 

@@ -82,7 +82,11 @@ foreach line $lines {
         dict set devices $key $entry
     } elseif {[regexp {^(X\S+|C\S*)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> name a b tail]
               && ([string match C* $name] || [string match cap_cmim* $tail])} {
-        lappend rest "$name [node $a] [node $b] $tail"
+        set plates [list [node $a] [node $b]]
+        if {[string match C* $name]} {
+            set plates [lsort $plates]
+        }
+        lappend rest [list [string index $name 0] {*}$plates $tail]
     } elseif {[regexp {^X} $line]} {
         error "unread device line: $line"
     }
@@ -94,8 +98,10 @@ if {![llength $order]} {
 set out [open $env(OUT) w]
 puts $out "* $cell, extracted by Magic (capacitance only), fingers merged by layout/extract.tcl"
 puts $out ".subckt $cell $env(PORTS)"
+# Magic lists fingers and capacitors in an order that changes from one build to the
+# next, and so would the simulator's matrix and its rounding: write both sorted.
 set index 0
-foreach key $order {
+foreach key [lsort $order] {
     set entry [dict get $devices $key]
 
     # Magic books a shorted dummy's whole diffusion on one terminal; the kit recomputes
@@ -115,8 +121,11 @@ foreach key $order {
         [expr {[dict get $entry pd] * 1e6}] [expr {[dict get $entry ps] * 1e6}]]
     incr index
 }
-foreach line $rest {
-    puts $out $line
+set index 0
+foreach item [lsort $rest] {
+    lassign $item kind a b tail
+    puts $out "$kind$index $a $b $tail"
+    incr index
 }
 puts $out ".ends $cell"
 close $out

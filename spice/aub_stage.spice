@@ -82,7 +82,12 @@ XDAC VDD VSS A AB HI HIB LO LOB CSP CSN VREFP VREFN VCM aub_stage_dac wp=12u wn=
 XFP VDD VSS A AB OFP CFP aub_fsw
 XFN VDD VSS A AB OFN CFN aub_fsw
 
-XAMP VDD VSS XN XP OFP OFN OSP OSN A AB VCB IB CMF CMF aub_amp1
+* Tail bias held through the amplify phase. A SPEED change then reaches the amplifier
+* only in its off phase, together with the VCB that its CMFB is reset to; an amplifier
+* whose current changed mid-phase ended it up to 190 mV low in common mode.
+XHN IB AB IBH VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XHP IB A IBH VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XAMP VDD VSS XN XP OFP OFN OSP OSN A AB VCB IBH CMF CMF aub_amp1
 
 * wiring estimates
 CWSP CSP VSS 10f
@@ -117,7 +122,10 @@ XDAC VDD VSS A AB HI HIB LO LOB CSP CSN VREFP VREFN VCM aub_stage_dac wp=6u wn=2
 XFP VDD VSS A AB OFP CFP aub_fsw
 XFN VDD VSS A AB OFN CFN aub_fsw
 
-XAMP VDD VSS XN XP OFP OFN OSP OSN A AB VCB IB CMF CMF aub_amp1
+* tail bias hold
+XHN IB AB IBH VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XHP IB A IBH VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XAMP VDD VSS XN XP OFP OFN OSP OSN A AB VCB IBH CMF CMF aub_amp1
 
 CWSP CSP VSS 10f
 CWSN CSN VSS 10f
@@ -151,7 +159,10 @@ XDAC VDD VSS A AB HI HIB LO LOB CSP CSN VREFP VREFN VCM aub_stage_dac wp=5u wn=1
 XFP VDD VSS A AB OFP CFP aub_fsw
 XFN VDD VSS A AB OFN CFN aub_fsw
 
-XAMP VDD VSS XN XP OFP OFN OSP OSN A AB VCB IB CMF CMF aub_amp1
+* tail bias hold
+XHN IB AB IBH VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XHP IB A IBH VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XAMP VDD VSS XN XP OFP OFN OSP OSN A AB VCB IBH CMF CMF aub_amp1
 
 CWSP CSP VSS 10f
 CWSN CSN VSS 10f

@@ -31,123 +31,99 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MP1
 l=0.5u
 w=0.75u
 ng=1
-m=1
+m=4
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 -300 0 0 {name=l14 sig_type=std_logic lab=IB1}
 C {lab_pin.sym} 420 -270 0 1 {name=l15 sig_type=std_logic lab=IB1}
 C {lab_pin.sym} 420 -300 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {4.5 uA, tail finger density} 340 -250 0 0 0.2 0.2 {}
+T {tail finger density, four copies so the line settles within 12 ns of a SPEED change} 340 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -150 0 0 {name=MA1
 l=1u
 w=0.45u
 ng=1
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 420 -180 0 1 {name=l17 sig_type=std_logic lab=IB1}
 C {lab_pin.sym} 380 -150 0 0 {name=l18 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 420 -120 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -150 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {always-on leg, 1.1 uA} 340 -100 0 0 0.2 0.2 {}
+T {always-on leg, four copies of 1.1 uA} 340 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=MB1
 l=1u
 w=0.9u
 ng=1
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 620 -180 0 1 {name=l21 sig_type=std_logic lab=IB1}
+C {lab_pin.sym} 620 -180 0 1 {name=l21 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 580 -150 0 0 {name=l22 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 620 -120 0 1 {name=l23 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 620 -120 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 -150 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {switched leg, twice the other: 20 MS/s runs three times the 5 MS/s current} 540 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MS1
 l=0.13u
 w=2u
 ng=1
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l25 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 620 -30 0 1 {name=l25 sig_type=std_logic lab=IB1}
 C {lab_pin.sym} 580 0 0 0 {name=l26 sig_type=std_logic lab=SPEED}
-C {lab_pin.sym} 620 30 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 30 0 1 {name=l27 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 620 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {off at SPEED low} 540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 150 0 0 {name=MU1
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 620 120 0 1 {name=l29 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 580 150 0 0 {name=l30 sig_type=std_logic lab=SPEED}
-C {lab_pin.sym} 620 180 0 1 {name=l31 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 620 150 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {on at SPEED low, holds S at VDD so it never floats} 540 200 0 0 0.2 0.2 {}
+T {off at SPEED low. On the drain side, the leg holds S at VSS and its gate charge stays put, so IBIAS takes no kick} 540 50 0 0 0.2 0.2 {}
 T {Tail bias IB2, a third always on} 820 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -300 0 0 {name=MP2
 l=0.5u
 w=0.75u
 ng=1
-m=1
+m=4
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 840 -330 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 -300 0 0 {name=l34 sig_type=std_logic lab=IB2}
 C {lab_pin.sym} 840 -270 0 1 {name=l35 sig_type=std_logic lab=IB2}
 C {lab_pin.sym} 840 -300 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {4.5 uA, tail finger density} 760 -250 0 0 0.2 0.2 {}
+T {tail finger density, four copies so the line settles within 12 ns of a SPEED change} 760 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -150 0 0 {name=MA2
 l=1u
 w=0.45u
 ng=1
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 840 -180 0 1 {name=l37 sig_type=std_logic lab=IB2}
 C {lab_pin.sym} 800 -150 0 0 {name=l38 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 840 -120 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 -150 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {always-on leg, 1.1 uA} 760 -100 0 0 0.2 0.2 {}
+T {always-on leg, four copies of 1.1 uA} 760 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -150 0 0 {name=MB2
 l=1u
 w=0.9u
 ng=1
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1040 -180 0 1 {name=l41 sig_type=std_logic lab=IB2}
+C {lab_pin.sym} 1040 -180 0 1 {name=l41 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 1000 -150 0 0 {name=l42 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 1040 -120 0 1 {name=l43 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1040 -120 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 -150 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {switched leg, twice the other: 20 MS/s runs three times the 5 MS/s current} 960 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 0 0 0 {name=MS2
 l=0.13u
 w=2u
 ng=1
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1040 -30 0 1 {name=l45 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1040 -30 0 1 {name=l45 sig_type=std_logic lab=IB2}
 C {lab_pin.sym} 1000 0 0 0 {name=l46 sig_type=std_logic lab=SPEED}
-C {lab_pin.sym} 1040 30 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1040 30 0 1 {name=l47 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 1040 0 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {off at SPEED low} 960 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 150 0 0 {name=MU2
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1040 120 0 1 {name=l49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1000 150 0 0 {name=l50 sig_type=std_logic lab=SPEED}
-C {lab_pin.sym} 1040 180 0 1 {name=l51 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 1040 150 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {on at SPEED low, holds S at VDD so it never floats} 960 200 0 0 0.2 0.2 {}
+T {off at SPEED low. On the drain side, the leg holds S at VSS and its gate charge stays put, so IBIAS takes no kick} 960 50 0 0 0.2 0.2 {}
 T {Tail bias IB3, a third always on} 1240 -420 0 0 0.3 0.3 {}
 T {Every device of this branch is four copies of its IB1 twin, because IB3 drives four tail gates (about 1.2 pF).} 1240 -390 0 0 0.2 0.2 {}
 T {At 4.5 uA it slewed for 150 ns after power-up and after SPEED rose at ss_cold.} 1240 -370 0 0 0.2 0.2 {}
@@ -155,7 +131,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -300 0 0 {name=MP3
 l=0.5u
 w=0.75u
 ng=1
-m=4
+m=16
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1260 -330 0 1 {name=l53 sig_type=std_logic lab=VDD}
@@ -167,7 +143,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -150 0 0 {name=MA3
 l=1u
 w=0.45u
 ng=1
-m=4
+m=16
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1260 -180 0 1 {name=l57 sig_type=std_logic lab=IB3}
@@ -179,38 +155,26 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -150 0 0 {name=MB3
 l=1u
 w=0.9u
 ng=1
-m=4
+m=16
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1460 -180 0 1 {name=l61 sig_type=std_logic lab=IB3}
+C {lab_pin.sym} 1460 -180 0 1 {name=l61 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 1420 -150 0 0 {name=l62 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 1460 -120 0 1 {name=l63 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 1460 -120 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 -150 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {switched leg, twice the other: 20 MS/s runs three times the 5 MS/s current} 1380 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MS3
 l=0.13u
 w=2u
 ng=1
-m=4
+m=16
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1460 -30 0 1 {name=l65 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 1460 -30 0 1 {name=l65 sig_type=std_logic lab=IB3}
 C {lab_pin.sym} 1420 0 0 0 {name=l66 sig_type=std_logic lab=SPEED}
-C {lab_pin.sym} 1460 30 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1460 30 0 1 {name=l67 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 1460 0 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {off at SPEED low} 1380 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 150 0 0 {name=MU3
-l=0.13u
-w=0.3u
-ng=1
-m=4
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1460 120 0 1 {name=l69 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 150 0 0 {name=l70 sig_type=std_logic lab=SPEED}
-C {lab_pin.sym} 1460 180 0 1 {name=l71 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 1460 150 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {on at SPEED low, holds S at VDD so it never floats} 1380 200 0 0 0.2 0.2 {}
+T {off at SPEED low. On the drain side, the leg holds S at VSS and its gate charge stays put, so IBIAS takes no kick} 1380 50 0 0 0.2 0.2 {}
 T {VA: one tail finger into one diode load, as AP at balance} 0 260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 380 0 0 {name=MRA
 l=0.5u
@@ -396,3 +360,37 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 2500 530 0 1 {name=l125 sig_type=std_logic lab=VA}
 C {lab_pin.sym} 2500 590 0 1 {name=l126 sig_type=std_logic lab=VSS}
 T {wiring estimate} 2440 610 0 0 0.2 0.2 {}
+T {SPEED step onto VCB} 1740 -420 0 0 0.3 0.3 {}
+T {The output stages need a VCB 90 to 130 mV lower at 20 MS/s than at 5 MS/s. The replica takes 50 ns to get there,} 1740 -390 0 0 0.2 0.2 {}
+T {and every CMFB reset in between sets the stage outputs' common mode low. KB steps VCB with SPEED instead.} 1740 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MKP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1820 -330 0 1 {name=l127 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 -300 0 0 {name=l128 sig_type=std_logic lab=SPEED}
+C {lab_pin.sym} 1820 -270 0 1 {name=l129 sig_type=std_logic lab=KB}
+C {lab_pin.sym} 1820 -300 0 1 {name=l130 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -150 0 0 {name=MKN
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1820 -180 0 1 {name=l131 sig_type=std_logic lab=KB}
+C {lab_pin.sym} 1780 -150 0 0 {name=l132 sig_type=std_logic lab=SPEED}
+C {lab_pin.sym} 1820 -120 0 1 {name=l133 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 -150 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2040 -220 0 0 {name=CK
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2040 -250 0 1 {name=l135 sig_type=std_logic lab=VCB}
+C {lab_pin.sym} 2040 -190 0 1 {name=l136 sig_type=std_logic lab=KB}
+T {0.6 pF against CB: 9 % of VDD, the mean of the steps at the four corners. Scale it with CB.} 1980 -170 0 0 0.2 0.2 {}

@@ -79,6 +79,16 @@ The tests (measurement-script tests, then `signoff run` on every configuration i
 
 Figures still unmet, and parts not built yet, are listed in signoff/pending.
 
+Records too long for CI are make targets, and their results are in the datasheet (doc/datasheet.md):
+
+| Target | What it runs |
+|---|---|
+| `make model-records` | INL and DNL by sine histogram and a long spectrum on the real-number model, at every corner |
+| `make power-blocks` | power of each block at tt, both speeds, from a copy of the converter with a metered supply for each block |
+| `make flow` | the correction logic through the kit's stock OpenROAD flow alone |
+| `make dc64-cm`, `make sh-range`, `make sine-corners` | 64 levels with the input common mode moved, the sampler at the range corners, the sine at every corner |
+| `make plots` | the datasheet's plots, from a sign-off run folder and the model records (gnuplot) |
+
 ## Tools
 
 | Tool | Use |
@@ -88,10 +98,13 @@ Figures still unmet, and parts not built yet, are listed in signoff/pending.
 | Magic | draws aub_amp1 and aub_fsw (`make layout`) |
 | KLayout | draws the layout plot (`make layout-plot`); signoff runs the kit's DRC with it |
 | Verilator (through `ngspice vlnggen`) | builds the correction logic for d_cosim |
-| tclsh 8.6 with tcltest | measurement scripts and their tests |
+| tclsh 8.6 with tcltest and tcllib | measurement scripts and their tests, the model's and the flow's scripts |
+| Icarus Verilog | the real-number model, the logic's bench and its reset test |
+| OpenROAD-flow-scripts ($FLOW_HOME) with Yosys and OpenROAD | the correction logic through the kit's stock flow |
+| gnuplot | the datasheet's plots (`make plots`, not part of CI) |
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 
-`.ci/run` checks for each of these and for Icarus, Yosys, Netgen and OpenROAD (used by signoff and by later parts), installs the Debian packages it needs, builds everything and runs `make test`.
+`.ci/run` checks for each of these, for Netgen (used by signoff) and for the flow's ihp-sg13g2 platform, installs the Debian packages it needs (tcl, tcllib, make, rsync), builds everything and runs `make test`. gnuplot is not checked, because no test uses it.
 
 ## Blocks
 
