@@ -262,3 +262,63 @@ case. No limit was eased.
        54.5 dB at ff_hot).
      - project row amp_pm_mismatch (amp_ac, three fixed-seed samples at ff_hot)
      - Open: the least nominal margin is 51.5 degrees at ff_hot, and the project row amp_pm_mismatch reads 48.5, 51.6 and 52.9 degrees over the sign-off's three seeds there, so it misses and stands in signoff/pending. The fix is an amplifier resize with a new layout, not made in this round
+
+Review of the third round
+-------------------------
+
+This round changed the bias (four-times mirror legs, legs switched on the drain side, a
+capacitor from VCB to an inverted SPEED) and put a transmission gate in each stage's
+tail bias that holds it while the amplifier is on. It also added the real-number model,
+the logic's bench, its reset test and its flow. A reviewer who had no part in these
+changes read them with short runs of aub_cmp, aub_bias, the residue deck and the
+model's block deck. The review found that the hold switch and the VCB step are sound
+(hold switch 13.9 kohm at ss_cold with SPEED high, 23 Gohm off, IBH within 2 mV of IB;
+the 9 % step leaves 8 to 17 mV for the replica). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 25 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R24
+     - At ff_hot stages 1 to 4 end the amplify phase at 0.514 to 0.519 V of common
+       mode, 31 to 36 mV under VCM, because the replica's VCB is 25 mV off the VFB that
+       the amplifier settles to. aub_cmp's +Vref/4 threshold moves with its input
+       common mode (123 mV at 0.55 V, 147 mV at 0.515 V, 159 mV at 0.50 V at ff_hot),
+       so the comparators of stages 2 to 5 lose 24 to 36 mV of the 125 mV redundancy.
+       The same offset was in the previous round's circuit.
+     - Costs margin
+     - Trim the VCB replica so that VFB ends within 10 mV of VCB at every corner, or
+       give the comparator's reference pair the input's common mode.
+     - The stage-1 threshold violation rows (residue.threshold_miss_mv, 100 mV)
+       watch stage 1 only
+     - Open: not mended in this round, and no row watches the common mode of stages 2 to 5
+   * - R25
+     - At ss_cold stage 2 does not finish a large step: a 0.92 V differential step ends
+       57 mV short (about 14 mV, 3.6 LSB, at the input), its output common mode is
+       kicked to 0.47 V at turn-on and is still rising at the end of the phase, while
+       stage 1 finishes a 0.935 V step within 1 mV. The 64-level ramp hides it, because
+       its steps are small, but a near-Nyquist sine steps stage 2 by up to 0.9 V on
+       nearly every sample: the transistor sine at ss_cold reads 39.7 dB SINAD, and the
+       model's SNDR reads 42.8 dB at ss_cold and 45.2 dB at ss_hot against 47.
+     - Blocks for silicon
+     - Stages 2 to 6 must finish a 0.95 V step at ss_cold within 0.5 % (more
+       output-stage current or headroom and faster common-mode recovery after turn-on),
+       and the model must carry the history of each stage's output.
+     - Row sndr (model) at every corner, row model_match (dc64_20.model_lsb)
+     - Open: the rows miss at ss_cold and ss_hot and stand in signoff/pending
+   * - R26
+     - The four-times mirror legs raise the bias block's own supply current from 130 to
+       186 uA at SPEED high and from 65 to 84 uA at SPEED low (aub_bias alone, tt), so
+       the bias alone is 0.22 and 0.10 mW against the plan's 0.10 and 0.05 mW for bias
+       and ladder together.
+     - Cosmetic
+     - Keep the power tables of the README and the datasheet to the measured figures;
+       the limits still hold.
+     - Rows power_20 and power_5 at tt; `make power-blocks`
+     - Open: the budget line is exceeded, the power limits are met (see the README)

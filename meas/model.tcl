@@ -244,9 +244,14 @@ proc aub::block_conversions {table levels period} {
         dict set row held [aub::value_at $table v(held) [expr {$sampled - 0.5e-9}]]
         dict set row vref [aub::value_at $table v(vref) [expr {$sampled + $half - 0.5e-9}]]
         set vdd [aub::value_at $table v(vdd) $sampled]
+        dict set row amplify_ns [expr {($half - 0.5e-9) * 1e9}]
         foreach stage {1 2 3} {
             set decided [expr {$sampled + ($stage - 1) * $half + 12e-9}]
             set settled [expr {$sampled + $stage * $half - 0.5e-9}]
+            foreach half_name {f s} {
+                dict set row wave_$half_name$stage [aub::half_wave $table $stage $half_name \
+                    [expr {$sampled + ($stage - 1) * $half}] $settled]
+            }
             set high [expr {[aub::value_at $table v(h$stage) $decided] > $vdd / 2}]
             set low [expr {[aub::value_at $table v(l$stage) $decided] > $vdd / 2}]
             if {$high && !$low} {
@@ -264,6 +269,197 @@ proc aub::block_conversions {table levels period} {
         incr k
     }
     return $conversions
+}
+
+# One differential output half (f or s) of a stage from START to STOP in 0.5 ns steps, in V
+proc aub::half_wave {table stage half_name start stop} {
+    set wave {}
+    set count [expr {int(round(($stop - $start) / 0.5e-9))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set time [expr {$start + $i * 0.5e-9}]
+        lappend wave [expr {[aub::value_at $table v(o$stage${half_name}p) $time]
+                            - [aub::value_at $table v(o$stage${half_name}n) $time]}]
+    }
+    return $wave
+}
+
+# Output of a stage TIME ns into its amplify phase, from the mean START of its halves. At
+# turn-on, DELAY ns into the phase, the halves meet and jump a fraction JUMP of the way to
+# TARGET. The output then slews at SLEW + SLEW_GAIN * error V/ns (the block runs show the
+# slope rising with the error) until the slope has fallen to error / SETTLE, and from there
+# the error decays with time constant SETTLE ns.
+proc aub::settled {start target slew slew_gain delay settle jump time} {
+    if {$slew <= 0 || $settle <= 0 || $slew_gain < 0 || $slew_gain * $settle >= 1} {
+        error "slew rate $slew V/ns, its gain $slew_gain /ns and time constant $settle ns do not make a step response"
+    }
+    set left [expr {$time - $delay}]
+    if {$left <= 0} {
+        return $start
+    }
+    set start [expr {$start + $jump * ($target - $start)}]
+    set step [expr {$target - $start}]
+    set direction [expr {$step < 0 ? -1.0 : 1.0}]
+    set size [expr {abs($step)}]
+    set linear [expr {$slew / (1.0 / $settle - $slew_gain)}]
+    if {$size <= $linear} {
+        return [expr {$target - $step * exp(-$left / $settle)}]
+    }
+    if {$slew_gain > 0} {
+        set floor [expr {$slew / $slew_gain}]
+        set slewing [expr {log(($size + $floor) / ($linear + $floor)) / $slew_gain}]
+        if {$slewing >= $left} {
+            return [expr {$target - $direction * (($size + $floor) * exp(-$slew_gain * $left) - $floor)}]
+        }
+    } else {
+        set slewing [expr {($size - $linear) / $slew}]
+        if {$slewing >= $left} {
+            return [expr {$start + $direction * $slew * $left}]
+        }
+    }
+    return [expr {$target - $direction * $linear * exp(-($left - $slewing) / $settle)}]
+}
+
+# Dynamics of a stage from its output waves (mean of the halves, 0.5 ns steps from the start
+# of the amplify phase):
+#   delay   the median time of the largest 0.5 ns step, the turn-on, plus one step
+#   jump    the median fraction of its whole move that a wave makes in that step
+#   slew    a line through slope against error where the error is 20 to 400 mV
+#   settle  the decay of the error from 8 mV to 0.5 mV
+# Only waves that end flat give errors, since the others never reach their target.
+proc aub::stage_dynamics {conversions stage} {
+    set waves {}
+    foreach row $conversions {
+        set wave {}
+        foreach f [dict get $row wave_f$stage] s [dict get $row wave_s$stage] {
+            if {$f eq {} || $s eq {}} {
+                error "stage $stage: output halves of unequal length"
+            }
+            lappend wave [expr {0.5 * ($f + $s)}]
+        }
+        if {[llength $wave] < 30} {
+            error "stage $stage: an output wave holds [llength $wave] points, too few"
+        }
+        lappend waves $wave
+    }
+    if {[llength $waves] < 4} {
+        error "stage $stage: [llength $waves] output waves are too few to fit its dynamics"
+    }
+
+    set turn_on {}
+    foreach wave $waves {
+        set largest 0.0
+        set index 1
+        for {set i 1} {$i < 20} {incr i} {
+            set change [expr {abs([lindex $wave $i] - [lindex $wave [expr {$i - 1}]])}]
+            if {$change > $largest} {
+                set largest $change
+                set index $i
+            }
+        }
+        lappend turn_on $index
+    }
+    set on [expr {int(round([aub::median $turn_on]))}]
+    set delay [expr {0.5 * $on}]
+
+    set jumps {}
+    set errors {}
+    set slopes {}
+    set constants {}
+    foreach wave $waves {
+        set start [lindex $wave 0]
+        set end [lindex $wave end]
+        if {abs($end - $start) > 0.1} {
+            lappend jumps [expr {([lindex $wave $on] - $start) / ($end - $start)}]
+        }
+        if {abs([lindex $wave end-8] - $end) > 1e-3} {
+            continue
+        }
+        set first {}
+        set last {}
+        for {set i [expr {$on + 1}]} {$i + 1 < [llength $wave]} {incr i} {
+            set error [expr {abs([lindex $wave $i] - $end)}]
+            if {$error > 0.02 && $error < 0.4} {
+                lappend errors [list 1.0 $error]
+                lappend slopes [expr {abs([lindex $wave [expr {$i + 1}]] - [lindex $wave [expr {$i - 1}]])}]
+            }
+            if {$error < 0.008 && $error > 0.0005} {
+                if {$first eq {}} {
+                    set first [list $i $error]
+                }
+                set last [list $i $error]
+            }
+        }
+        if {$first ne {} && [lindex $last 0] - [lindex $first 0] >= 2 && [lindex $last 1] < [lindex $first 1]} {
+            lappend constants [expr {0.5 * ([lindex $last 0] - [lindex $first 0]) / log([lindex $first 1] / [lindex $last 1])}]
+        }
+    }
+    if {[llength $jumps] == 0 || [llength $slopes] < 3 || [llength $constants] == 0} {
+        error "stage $stage: too few waves settle within their phase to fit the dynamics"
+    }
+    set jump [expr {min(0.9, max(0.0, [aub::median $jumps]))}]
+    set settle [aub::median $constants]
+    lassign [aub::least_squares $errors $slopes] line
+    lassign $line slew slew_gain
+    set slew_gain [expr {min(0.8 / $settle, max(0.0, $slew_gain))}]
+    if {$slew <= 0} {
+        error "stage $stage: the slope does not fall with the error"
+    }
+    return [dict create slew $slew slew_gain $slew_gain delay $delay settle $settle jump $jump]
+}
+
+proc aub::median {values} {
+    if {[llength $values] == 0} {
+        error "median of nothing"
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {0.5 * ([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle])}]
+}
+
+# The target a stage aimed at from its settled OUTPUT and the mean START of its halves.
+# Settling is monotonic in the target.
+proc aub::static_target {output start dynamics time} {
+    dict with dynamics {}
+    set low -2.0
+    set high 2.0
+    for {set i 0} {$i < 50} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[aub::settled $start $middle $slew $slew_gain $delay $settle $jump $time] < $output} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# The wave slopes come mostly from small steps, and the large steps slew more slowly than
+# their line. The slew line is therefore scaled to make the targets behind the settled
+# outputs best fit a straight transfer, over a grid of 0.3 to 1.2 times each coefficient.
+proc aub::tune_slew {inputs decisions outputs starts dynamics reference time} {
+    set best {}
+    foreach scale {0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2} {
+        foreach gain_scale {0.0 0.3 0.6 0.8 1.0 1.2} {
+            set trial [dict merge $dynamics [dict create slew [expr {$scale * [dict get $dynamics slew]}] \
+                                                 slew_gain [expr {$gain_scale * [dict get $dynamics slew_gain]}]]]
+            set rows {}
+            set targets {}
+            foreach input $inputs decision $decisions output $outputs start $starts {
+                lappend rows [list $input [expr {-$decision * $reference}] 1.0]
+                lappend targets [aub::static_target $output $start $trial $time]
+            }
+            lassign [aub::least_squares $rows $targets] - rms
+            if {$best eq {} || $rms < $best_rms} {
+                set best $trial
+                set best_rms $rms
+            }
+        }
+    }
+    return $best
 }
 
 proc aub::pick {conversions key} {
@@ -309,17 +505,32 @@ proc aub::model_parameters {conversions {noise_text {}}} {
         dict set parameters noise_input 0.0
     }
 
+    # Each stage's static transfer is fitted to the targets behind its settled outputs
+    set time [lindex [aub::pick $conversions amplify_ns] 0]
+    dict set parameters amplify_ns $time
     set inputs [aub::pick $conversions held]
     foreach stage {1 2 3} {
         set outputs [aub::pick $conversions residue$stage]
-        set fit [aub::stage_fit $inputs [aub::decisions_of $conversions $stage] $outputs $reference]
+        set decisions [aub::decisions_of $conversions $stage]
+        set starts {}
+        foreach row $conversions {
+            lappend starts [expr {0.5 * ([lindex [dict get $row wave_f$stage] 0] + [lindex [dict get $row wave_s$stage] 0])}]
+        }
+        set dynamics [aub::stage_dynamics $conversions $stage]
+        set dynamics [aub::tune_slew $inputs $decisions $outputs $starts $dynamics $reference $time]
+        set targets {}
+        foreach output $outputs start $starts {
+            lappend targets [aub::static_target $output $start $dynamics $time]
+        }
+        set fit [aub::stage_fit $inputs $decisions $targets $reference]
+        set fit [dict merge $fit $dynamics]
         set noise 0.0
         if {$noise_text ne {}} {
             set noise [aub::noise_total $noise_text stage${stage}_noise]
         }
         set copies [expr {$stage < 3 ? $stage : "3 4 5 6"}]
         foreach copy $copies {
-            foreach key {gain dac_gain offset compression} {
+            foreach key {gain dac_gain offset compression slew slew_gain delay settle jump} {
                 dict set parameters ${key}_$copy [dict get $fit $key]
             }
             dict set parameters noise_$copy $noise

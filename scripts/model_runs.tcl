@@ -83,11 +83,11 @@ BR3 r3 0 v=0.5*(v(o3fp) - v(o3fn) + v(o3sp) - v(o3sn))
 BREF vref 0 v=v(vrefp) - v(vrefn)
 
 .control
-save v(level) v(held) v(r1) v(r2) v(r3) v(vref) v(vdd) v(h1) v(l1) v(h2) v(l2) v(h3) v(l3) v(f0) v(f1) v(f2)
+save v(level) v(held) v(r1) v(r2) v(r3) v(vref) v(vdd) v(h1) v(l1) v(h2) v(l2) v(h3) v(l3) v(f0) v(f1) v(f2) v(o1fp) v(o1fn) v(o1sp) v(o1sn) v(o2fp) v(o2fn) v(o2sp) v(o2sn) v(o3fp) v(o3fn) v(o3sp) v(o3sn)
 tran 10n @STOP@ 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
-wrdata blocks.txt v(level) v(held) v(r1) v(r2) v(r3) v(vref) v(vdd) v(h1) v(l1) v(h2) v(l2) v(h3) v(l3) v(f0) v(f1) v(f2)
+wrdata blocks.txt v(level) v(held) v(r1) v(r2) v(r3) v(vref) v(vdd) v(h1) v(l1) v(h2) v(l2) v(h3) v(l3) v(f0) v(f1) v(f2) v(o1fp) v(o1fn) v(o1sp) v(o1sn) v(o2fp) v(o2fn) v(o2sp) v(o2sn) v(o3fp) v(o3fn) v(o3sp) v(o3sn)
 rusage traniter tranpoints accept rejected time
 .endc
 .end

@@ -79,6 +79,69 @@ test model-stage-fit-decisions {levels without all three decisions fail} -body {
     aub::stage_fit {0.1 0.2 0.3 0.4 0.45} {0 1 1 1 1} {0.2 -0.1 0.1 0.3 0.4} 0.5
 } -returnCodes error -match glob -result {*needs -1, 0 and +1}
 
+test model-settled-settling {a step inside the linear range settles exponentially} -body {
+    list [format %.6f [aub::settled 0.0 0.1 0.1 0.0 2.0 1.0 0.0 4.0]] \
+         [format %.6f [aub::settled 0.0 -0.1 0.1 0.0 2.0 1.0 0.0 4.0]]
+} -result {0.086466 -0.086466}
+
+test model-settled-slewing {a larger step slews for 1 ns, then settles} -body {
+    list [format %.6f [aub::settled 0.0 0.1 0.05 0.0 2.0 1.0 0.0 4.0]] \
+         [format %.6f [aub::settled 0.1 0.0 0.05 0.0 2.0 1.0 0.0 4.0]]
+} -result {0.081606 0.018394}
+
+test model-settled-short {a step too large for the phase stops on the ramp} -body {
+    list [format %.6f [aub::settled 0.0 1.0 0.05 0.0 0.0 1.0 0.0 10.0]] \
+         [format %.6f [aub::settled 0.0 1.0 0.05 0.0 0.0 1.0 0.5 10.0]]
+} -result {0.500000 0.981606}
+
+test model-settled-slew-gain {a slew rate rising with the error follows its exponential} -body {
+    format %.6f [aub::settled 0.0 1.0 0.02 0.1 0.0 2.0 0.0 10.0]
+} -result 0.758545
+
+test model-settled-before-turn-on {the output holds its start until the turn-on} -body {
+    aub::settled 0.3 -0.2 0.05 0.0 3.0 1.0 0.4 2.5
+} -result 0.3
+
+test model-settled-garbled {a zero time constant or a slew gain past 1 / settle fails} -body {
+    list [catch {aub::settled 0.0 0.1 0.05 0.0 2.0 0.0 0.0 4.0}] \
+         [catch {aub::settled 0.0 0.1 0.05 1.0 2.0 1.0 0.0 4.0}] \
+         [catch {aub::settled 0.0 0.1 0.0 0.0 2.0 1.0 0.0 4.0}]
+} -result {1 1 1}
+
+test model-static-target {the target behind a settled output is found again} -body {
+    set dynamics [dict create slew 0.02 slew_gain 0.05 delay 3.0 settle 1.0 jump 0.3]
+    set output [aub::settled -0.45 0.46 0.02 0.05 3.0 1.0 0.3 24.5]
+    list [format %.4f $output] [format %.6f [aub::static_target $output -0.45 $dynamics 24.5]]
+} -result {0.4593 0.460000}
+
+proc stage_waves {starts targets slew slew_gain delay settle jump} {
+    set conversions {}
+    foreach start $starts target $targets {
+        set wave {}
+        for {set i 0} {$i <= 49} {incr i} {
+            lappend wave [aub::settled $start $target $slew $slew_gain $delay $settle $jump [expr {0.5 * $i}]]
+        }
+        lappend conversions [dict create wave_f1 $wave wave_s1 $wave]
+    }
+    return $conversions
+}
+
+test model-stage-dynamics {turn-on, jump, slew line and time constant come back from waves} -body {
+    set conversions [stage_waves {0.0 0.4 -0.45 0.2 -0.1 0.0} {-0.35 -0.2 0.3 0.1 0.25 0.2} \
+                         0.01 0.06 2.5 1.0 0.3]
+    set fit [aub::stage_dynamics $conversions 1]
+    list [dict get $fit delay] [format %.2f [dict get $fit settle]] [format %.3f [dict get $fit slew]] \
+         [format %.2f [dict get $fit slew_gain]]
+} -result {3.0 1.00 0.010 0.06}
+
+test model-stage-dynamics-short {too few or too short waves fail} -body {
+    set conversions [stage_waves {0.0 0.4 -0.45 0.2 -0.1 0.0} {-0.35 -0.2 0.3 0.1 0.25 0.2} \
+                         0.01 0.06 2.5 1.0 0.3]
+    set short [lmap row $conversions {dict create wave_f1 [lrange [dict get $row wave_f1] 0 9] wave_s1 [lrange [dict get $row wave_s1] 0 9]}]
+    list [catch {aub::stage_dynamics [lrange $conversions 0 1] 1}] [catch {aub::stage_dynamics $short 1}] \
+         [catch {aub::stage_dynamics $conversions 2}]
+} -result {1 1 1}
+
 test model-threshold-known {a threshold lies midway between the last low and first high input} -body {
     list [aub::threshold {0.10 0.12 0.13 0.16} {0 0 1 1}] [aub::threshold {0.16 0.13 0.12 0.10} {1 1 0 0}]
 } -result {0.125 0.125}
@@ -238,15 +301,55 @@ test model-code-difference-garbled {unequal counts or a non-integer code fail} -
 } -result {1 1 1}
 
 # Block conversions of an ideal pipe at the block run's levels
+test model-median {the median of an odd and an even count, and of nothing} -body {
+    list [aub::median {3 1 2}] [aub::median {4 1 3 2}] [catch {aub::median {}}]
+} -result {2 2.5 1}
+
+test model-half-wave {an output half is its p node less its n node, in 0.5 ns steps} -body {
+    set table [dict create time {0 1e-9 2e-9} v(o1fp) {0.6 0.7 0.8} v(o1fn) {0.5 0.4 0.3}]
+    lmap value [aub::half_wave $table 1 f 0 1e-9] {format %.2f $value}
+} -result {0.10 0.20 0.30}
+
+test model-half-wave-missing {a stage without its output columns fails} -body {
+    aub::half_wave [dict create time {0 1e-9} v(o1fp) {0.6 0.7} v(o1fn) {0.5 0.4}] 2 s 0 1e-9
+} -returnCodes error -match glob -result {no column v(o2sp)*}
+
+test model-tune-slew {the slew line is scaled to the one that made the outputs} -body {
+    set dynamics [dict create slew 0.02 slew_gain 0.06 delay 3.0 settle 1.0 jump 0.3]
+    set inputs {}
+    set decisions {}
+    set outputs {}
+    set starts {}
+    set start 0.45
+    foreach input {-0.49 -0.4 -0.3 -0.2 -0.13 -0.1 -0.05 0.0 0.04 0.1 0.12 0.14 0.2 0.33 0.45 0.48} {
+        set d [expr {$input > 0.125 ? 1 : ($input < -0.125 ? -1 : 0)}]
+        set target [expr {2.0 * $input - $d * 0.5}]
+        lappend inputs $input
+        lappend decisions $d
+        lappend starts $start
+        lappend outputs [aub::settled $start $target 0.01 0.06 3.0 1.0 0.3 24.5]
+        set start [expr {-$start}]
+    }
+    set tuned [aub::tune_slew $inputs $decisions $outputs $starts $dynamics 0.5 24.5]
+    list [format %.4f [dict get $tuned slew]] [format %.4f [dict get $tuned slew_gain]]
+} -result {0.0100 0.0600}
+
 proc ideal_conversions {} {
     set conversions {}
     foreach level [aub::block_levels] {
-        set row [dict create level $level held $level vref 0.5]
+        set row [dict create level $level held $level vref 0.5 amplify_ns 24.5]
         set value $level
+        set start [expr {[llength $conversions] % 2 ? 0.3 : -0.3}]
         foreach stage {1 2 3} residue [aub::ideal_residues $level 3] {
             dict set row high$stage [expr {$value > 0.125}]
             dict set row low$stage [expr {$value > -0.125}]
             dict set row residue$stage $residue
+            set wave {}
+            for {set i 0} {$i <= 49} {incr i} {
+                lappend wave [aub::settled $start $residue 0.02 0.06 2.5 1.0 0.3 [expr {0.5 * $i}]]
+            }
+            dict set row wave_f$stage $wave
+            dict set row wave_s$stage $wave
             set value $residue
         }
         foreach bit {0 1 2} threshold {-0.25 0.0 0.25} {
