@@ -642,8 +642,9 @@ ngspice's matrix and its rounding follow the netlist's order. Two `signoff sim` 
 one build were identical to the last byte. layout/extract.tcl now writes the merged
 devices and the capacitors sorted, with the capacitors renumbered, and `make
 test-extract` extracts the amplifier a second time and compares the netlists byte for
-byte. With the sorted netlist, dc64_20 reads 1.0, 1.047 and 1.0 LSB at ff_hot, ss_hot
-and at ff_hot for dc64_5, as the last clean clone did.
+byte. With the sorted netlist and the previous round's bias, dc64_20 read 1.0 and 1.047
+LSB at ff_hot and ss_hot and dc64_5 1.0 LSB at ff_hot (`signoff sim`, one corner each),
+as the last clean clone had.
 
 Amplifier gain at the ends of the range, third round
 ----------------------------------------------------
@@ -736,27 +737,26 @@ Open failures
 These are met and not mended yet. Each one that misses a row stands in signoff/pending
 with its figure.
 
-The SPEED toggle at ss_cold takes 7 cycles against 4. One conversion, the second one
-sampled after the return to 20 MS/s, reads 151 for 153, and every other code is within
-1 LSB. It stayed at 7 cycles with the faster replica and with the NMOS half of the VCB
-reset, so neither VCB, IB3, the VFB reset nor the flash explains it. Note that the
-figure counts output cycles after the change, and the pipeline's 5.5 cycles of latency
-put any wrong conversion sampled after the change beyond the 4-cycle limit, so the row
-in effect asks for no wrong conversion at all.
+The 64 levels at 20 MS/s read 1.047 LSB at ss_hot and exactly 1.0 LSB at ff_hot, where
+the pattern of four codes high at the bottom and four low at the top is symmetric. Both
+are the finite-gain pattern of "Amplifier gain at the ends of the range, third round".
 
-The 64 levels at 20 MS/s meet their row at tt (0.98 LSB) and ff_hot (1.0 LSB) with no
-margin. Every level error is a single code at the ends of the range, where the
-amplifier's finite gain (57.7 dB at ff_hot, 56.5 dB at +-0.49 V) compresses the
-transfer. A longer output NMOS (16u/0.8 with 2u/0.8 below) raised the schematic gain at
-ff_hot to 61.2 dB but took the margin to 46 degrees, and 97 % cross-coupling on top of
-it gave 62.5 dB at 42.6 degrees, because both load the first-stage output.
+The model's SNDR is 41.6 dB at ss_cold and 43.3 dB at ss_hot against 47 (review finding
+R25). Stage 2 ends a 0.92 V differential step 57 mV short at ss_cold, with its output
+common mode kicked to 0.47 V at turn-on and still rising at the end of the phase, while
+stage 1 finishes the same step within 1 mV. The 64-level ramp hides it, because its
+steps are small. The model first fitted this as a static compression of stage 2 and
+read model_lsb 4 at ss_cold. It now takes each stage's step response from the block
+run's waves (a jump at turn-on, a slope that rises with the remaining error, then
+exponential settling), starting from the levels the next stage forced on the output
+halves in the off phase, and model_lsb reads 1 at every corner.
 
-The first-stage margin depends on the difference of two near-equal conductances (R23),
-so device mismatch moves it by several degrees at ff_hot. The gain and the margin need
-the amplifier resized together, with its layout.
+At ff_hot stages 1 to 4 end the amplify phase 31 to 36 mV under VCM in common mode,
+and the stage comparators' thresholds move with it (review finding R24).
 
 The PSP NaN of "Stops just after the rising clock edge" is avoided, not removed: two
-crossed-corner sampler runs stopped with it.
+crossed-corner sampler runs of the previous round stopped with it, and the crossings
+have not run on this round's bias.
 
 At the cold corners most of amp_ac's operating points still converge only through gmin
 stepping, and whether one converges directly depends on the run's history.

@@ -32,7 +32,7 @@ covering bench or part does not exist yet.
        connects both S plates to the VCM pin through aub_fsw.
      - startup bench from the stage-6 nodes at 0 V and at VDD, printing the stage-6
        common mode each cycle (row startup_cm6, 10 mV from cycle 4)
-     - Met: startup_cm6 reads 0.9, 4.6, 8.2 and 2.4 mV at tt, ss_cold, ss_hot and ff_hot, from the stage-6 nodes at 0 V and at VDD (clean-clone run of commit 92fed14)
+     - Met: startup_cm6 reads 2.6, 6.2, 6.5 and 4.9 mV at tt, ss_cold, ss_hot and ff_hot, from the stage-6 nodes at 0 V and at VDD (clean-clone run of commit b245d53)
    * - R2
      - The 64-level figure removes only the mean error, so codes at -1, 0 and +1 score
        1 + abs(mean). A 50 dB stage-1 gain alone spreads 0.9 LSB, and a 50 ohm
@@ -90,7 +90,7 @@ covering bench or part does not exist yet.
      - Costs margin
      - Stages 3 to 6 use 100 fF.
      - dc64_20_mismatch (three seeds)
-     - Met: three seeds read 0.78, 0.94 and 0.53 LSB
+     - Met: three seeds read 0.75, 0.98 and 0.97 LSB (clean-clone run of commit b245d53)
    * - R9
      - The 25 MS/s stretch on the 20 MS/s bias leaves 14 ns of settling.
      - Cosmetic
@@ -101,8 +101,8 @@ covering bench or part does not exist yet.
      - The model's agreement was read from a bench that no row named.
      - Blocks
      - The 64-level bench computes model_lsb beside err_lsb.
-     - dc64_20 (model_lsb comes with the model)
-     - not built
+     - dc64_20 is a command bench that runs the transistor deck, the model's block runs and the model on the same levels (row model_match)
+     - Met: model_lsb reads 1 at the four corners (clean-clone run of commit b245d53)
    * - S1
      - The plan's 64 levels sit at the centres of codes 4k+2, so the flash always
        answers 2 and a frozen flash passes.
@@ -149,7 +149,7 @@ covering bench or part does not exist yet.
        The slewing current that the residue needs costs gain at the ends of the range at
        1.08 V, so the 62 dB target is met at balance at tt and ss_cold only.
      - amp_ac gain_end_db and gain_end_min_db; dc64_20 at every corner
-     - Open as a target: 57.7 to 65.3 dB at balance and 54.9 dB at +-0.49 V at ss_hot on the extracted amplifier, under the 62 dB target; dc64_20 reads 1.05 LSB at ss_hot and 1.0 LSB at ff_hot
+     - Open as a target: 57.7 to 65.3 dB at balance and 54.8 dB at +-0.49 V at ss_hot on the extracted amplifier, under the 62 dB target; dc64_20 reads 1.05 LSB at ss_hot and 1.0 LSB at ff_hot. A sweep of nine resizes in this round found none that adds gain at ff_hot without costing margin there (design notes)
    * - R14
      - The flash thresholds moved 1.2 to 1.7 mV for each mV of stage-6 common mode, 47 mV
        for a 28 mV error at ss_cold, with no redundancy behind them.
@@ -199,7 +199,7 @@ covering bench or part does not exist yet.
      - aub_fsw 12 to 9 devices, aub_cmp 23 to 21, one bench fixture, shorter start-up
        runs, every converter bench printing its CPU seconds and Newton iterations.
      - the README's CPU table and the clean-clone CI time
-     - Open: a 64-level run takes 890 to 920 CPU seconds at 20 MS/s and 940 to 980 at 5 MS/s on eight shared cores (1,900 and 3,300 before), against 600; see the README for the CI time
+     - Open: a 64-level run takes 790 to 1,100 CPU seconds at 20 MS/s and about 1,200 at 5 MS/s alone (1,900 and 3,300 before), against 600, and the 64-level bench now adds about 250 CPU seconds of model block runs; see the README for the CI time
    * - R20
      - An input 2 LSB over the top of the range with its common mode 50 mV high stopped a
        tt run, so the input common-mode range was under 50 mV on one side.
@@ -261,7 +261,7 @@ case. No limit was eased.
        more margin by design (with 85 % the nominal margin is 62 degrees and the gain
        54.5 dB at ff_hot).
      - project row amp_pm_mismatch (amp_ac, three fixed-seed samples at ff_hot)
-     - Open: the least nominal margin is 51.5 degrees at ff_hot, and the project row amp_pm_mismatch reads 48.5, 51.6 and 52.9 degrees over the sign-off's three seeds there, so it misses and stands in signoff/pending. The fix is an amplifier resize with a new layout, not made in this round
+     - Met with little margin: the project row amp_pm_mismatch reads 52.6, 51.0 and 50.9 degrees over the sign-off's three seeds at ff_hot (51.5 nominal) in the clean-clone run of commit b245d53, where it read 48.5, 51.6 and 52.9 before this round's bias change moved the draws. The cross-coupling is unchanged, so the sensitivity is still there
 
 Review of the third round
 -------------------------

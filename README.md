@@ -17,55 +17,57 @@ Every amplifier is a switched opamp. Its output stage is off while its stage sam
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` at commit 92fed14 (`signoff run signoff/aubpipe.toml`, empty HOME, eight cores), with the correction logic in the loop through d_cosim. aub_amp1 and aub_fsw are simulated from their extracted layout (capacitance only) in every bench, so every figure that involves them is an extracted one, although the sign-off's table calls the configuration's runs "schematic"; every other cell is its schematic with estimated wire loads. Transient runs are noiseless. Figures in bold miss their limit and are listed in signoff/pending. After that run only this README, the design notes, the design review and signoff/pending changed.
+The figures below come from a clean-clone run of `.ci/run` at commit b245d53 (`signoff run signoff/aubpipe.toml`, empty HOME, eight cores), with the correction logic in the loop through d_cosim. aub_amp1 and aub_fsw are simulated from their extracted layout (capacitance only) in every bench, so every figure that involves them is an extracted one, although the sign-off's table calls the configuration's runs "schematic"; every other cell is its schematic with estimated wire loads. Transient runs are noiseless. The SNDR and model_lsb rows come from the real-number model, whose parameters come from block runs at the same corner in the same bench. Figures in bold miss their limit and are listed in signoff/pending.
 
 | Row (bench.figure) | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | Amplifier DC gain, stage 1 (amp_ac.gain_db), extracted | >= 50 dB | 60.5 | 65.3 | 59.9 | 57.7 |
-| Gain at +-0.49 V output, every stage (amp_ac.gain_end_min_db), extracted | 62 dB target | 59.1 | 63.1 | 54.9 | 56.5 |
+| Gain at +-0.49 V output, every stage (amp_ac.gain_end_min_db), extracted | 62 dB target | 59.1 | 63.1 | 54.8 | 56.5 |
 | Phase margin, stage 1 (amp_ac.pm_deg), extracted | >= 50 deg | 56.4 | 65.4 | 61.5 | 51.5 |
 | Least margin, every stage (amp_ac.pm_min_deg), extracted | >= 50 deg | 56.4 | 65.4 | 61.5 | 51.5 |
-| Least common-mode margin (amp_ac.cm_pm_min_deg), extracted | >= 45 deg | 89.5 | 89.2 | 89.3 | 90.2 |
-| Stage-1 residue error (residue.err_pct), extracted | <= 0.5 %FS | 0.20 | 0.42 | 0.33 | 0.33 |
-| Peak stage-1 residue (residue.residue_peak_v), extracted | <= 0.45 V | 0.442 | 0.444 | 0.441 | 0.441 |
+| Least common-mode margin (amp_ac.cm_pm_min_deg), extracted | >= 45 deg | 91.2 | 90.7 | 91.0 | 91.8 |
+| Stage-1 residue error (residue.err_pct), extracted | <= 0.5 %FS | 0.21 | 0.22 | 0.33 | 0.32 |
+| Peak stage-1 residue (residue.residue_peak_v), extracted | <= 0.45 V | 0.442 | 0.443 | 0.441 | 0.441 |
 | Stage-1 threshold violation (residue.threshold_miss_mv), extracted | <= 100 mV | 2.9 | 0.0 | 0.0 | 3.3 |
-| Sampler SFDR (sh_sfdr.sfdr_db) | >= 58 dB | 70.3 | 75.0 | 72.6 | 66.6 |
-| Flash threshold shift (flash_th.shift_mv) | <= 15 mV | 0.54 | 1.95 | 0.43 | 2.35 |
+| Sampler SFDR (sh_sfdr.sfdr_db) | >= 58 dB | 70.3 | 73.6 | 75.5 | 66.6 |
+| Flash threshold shift (flash_th.shift_mv) | <= 15 mV | 0.63 | 1.86 | 0.44 | 2.27 |
 | 64 levels at 20 MS/s (dc64_20.err_lsb) | <= 1 LSB | 0.98 | 0.91 | **1.05** | 1.0 |
+| Model against transistors, 64 levels (dc64_20.model_lsb), model | <= 1 code | 1 | 1 | 1 | 1 |
 | Over-range levels, 20 MS/s (dc64_20.overrange_miss) | 0 | 0 | 0 | 0 | 0 |
-| 64 levels at 5 MS/s (dc64_5.err_lsb) | <= 1 LSB | 0 | 0 | 0 | 1 |
+| 64 levels at 5 MS/s (dc64_5.err_lsb) | <= 1 LSB | 0 | 0 | 0 | 0.98 |
 | Over-range levels, 5 MS/s (dc64_5.overrange_miss) | 0 | 0 | 0 | 0 | 0 |
+| SNDR near Nyquist (model.sndr_db), model | >= 47 dB | 48.1 | **41.6** | **43.3** | 47.2 |
 | Start-up (startup.cycles) | <= 16 cycles | 7 | 7 | 7 | 7 |
-| Stage-6 common mode from cycle 4 (startup.cm6_err_mv) | <= 10 mV | 0.9 | 4.6 | 8.2 | 2.4 |
-| SPEED toggle (speed_toggle.cycles) | <= 4 cycles |  | **7** |  | **6** |
-| Power at 20 MS/s (dc64_20.power_mw) | <= 3.6 mW at tt | 2.36 | 1.54 | 1.86 | 3.25 |
-| Power at 5 MS/s (dc64_5.power_mw) | <= 1.0 mW at tt | 0.85 | 0.52 | 0.66 | 1.21 |
+| Stage-6 common mode from cycle 4 (startup.cm6_err_mv) | <= 10 mV | 2.6 | 6.2 | 6.5 | 4.9 |
+| SPEED toggle (speed_toggle.cycles) | <= 4 cycles |  | 1 |  | 1 |
+| Power at 20 MS/s (dc64_20.power_mw) | <= 3.6 mW at tt | 2.42 | 1.59 | 1.92 | 3.32 |
+| Power at 5 MS/s (dc64_5.power_mw) | <= 1.0 mW at tt | 0.87 |  |  |  |
 | Sine, 31/64 fs, -0.5 dBFS (sine.sinad_db) | >= 47 dB | 49.5 |  |  |  |
 | Stretch: 64 levels at 25 MS/s (dc64_25.err_lsb) | <= 1 LSB | 0.98 |  |  |  |
+| Stretch: SNDR (model.sndr_db), model | >= 49 dB | 48.1 | 41.6 | 43.3 | 47.2 |
 
-With mismatch (three fixed seeds at tt) the 64 levels read 0.78, 0.94 and 0.53 LSB, the peak stage-1 residue 0.442 to 0.443 V and the largest threshold violation 0, 2.9 and 0 mV. The residue error, which its row judges without mismatch, reads 0.49, 0.64 and 0.28 %FS on those seeds, because amp1's offset is part of it. With mismatch at ff_hot the least phase margin reads 48.5, 51.6 and 52.9 degrees, so the project row amp_pm_mismatch misses (review finding R23). Power limits hold at tt only; the other corners are shown for reference.
+With mismatch (three fixed seeds at tt) the 64 levels read 0.75, 0.98 and 0.97 LSB, the peak stage-1 residue 0.441 to 0.446 V and the largest threshold violation 3.0, 0 and 0 mV. With mismatch at ff_hot the least phase margin reads 52.6, 51.0 and 50.9 degrees (project row amp_pm_mismatch, review finding R23), which meets its row with little to spare. Power limits hold at tt only, and the 20 MS/s power at the other corners is shown for reference.
 
-The 64 levels at ss_hot read four codes one high, at levels 64 codes apart, and the top level one low, where the amplifier holds 54.9 dB at +-0.49 V. The SPEED toggle settles at once when the converter slows down, but on the return to 20 MS/s one conversion (the first at ff_hot, the second at ss_cold) reads 151 for 153. The figure counts output cycles after the change, so with 5.5 cycles of latency any wrong conversion after a change reads as more than 4 cycles.
+The correction logic meets its rows: logic_tb reports 0 failures over its sequences, the Icarus reset test 0 unknown outputs, and the stock OpenROAD flow at 40 ns routes it with 0 violations and +0.259 ns (slow) and +0.110 ns (fast) of worst slack with a 5 % derate (the worst is hold at both corners). The routed logic is 190 cells and 4,623 um2 without fillers, and the flow's report gives 124 uW at its slow corner and 188 uW at its fast one with its default switching activity, apart from the analog power above. Of the four planted faults, three are caught: the layout fault of aub_amp1 (LVS), stage 1's feedback capacitor at the wrong size (residue) and one stage's alignment one cycle short (logic_tb). The fourth, stage 2's feedback capacitor at 100 fF, takes the model's SNDR to 29.8 dB at tt in a patched copy, but the sign-off cannot count it while the sndr row misses at ss_cold and ss_hot without it.
 
-The input common mode may sit anywhere within 50 mV of VCM: sh_sfdr with the input common mode at VCM - 50 mV and at VCM + 50 mV and the peaks 2 LSB beyond the full scale reads 64.7 dB or more at the four corners (the cases of `make sh-range`, run one by one with `signoff sim` on the circuit of this round before the bias changes). `make dc64-cm` and `make sine-corners` were not run on the present circuit.
+The 64 levels at ss_hot read four codes one high near stage-2 thresholds (ideal codes 45, 109, 173 and 215) and the top level one low: the finite-gain pattern of a 1.5-bit pipe, with the amplifier's gain 54.8 dB at +-0.49 V there (design notes, "Amplifier gain at the ends of the range, third round"). The model's SNDR misses at the slow corners because stages 2 to 6 do not finish a large step there (review finding R25), which the 64-level ramp does not show and a near-Nyquist sine does. A transistor sine at ss_cold, run outside CI before the last bias change, read 39.7 dB.
 
-Each block's short bench also ran once at five crossings of the specification's ranges (design notes, "Crossed corners"). Every figure met its row there, but two sampler runs stopped with the PSP NaN of the clock edge (ss at 1.32 V and 27 C, ff at 1.32 V and 85 C with slow passives).
+The input common mode may sit anywhere within 50 mV of VCM: sh_sfdr with the input common mode at VCM - 50 mV and at VCM + 50 mV and the peaks 2 LSB beyond the full scale read 64.7 dB or more at the four corners in the previous round (`make sh-range`, run one by one with `signoff sim`). It was not run again on this round's bias, and `make dc64-cm` and `make sine-corners` were not run on the present circuit.
 
-The amplifier's own configuration, signoff/aub_amp1.toml, passes on the drawn cell (DRC clean, LVS matched, the planted layout fault caught), with amp1_ac.gain_db of 60.4, 65.2, 59.8 and 57.7 dB at tt, ss_cold, ss_hot and ff_hot on Magic's extraction of the layout. The gain target of the plan (62 dB at +-0.49 V output) is not met.
+The amplifier's own configuration, signoff/aub_amp1.toml, passes on the drawn cell (DRC clean, LVS matched, the planted layout fault caught). Its layout did not change in this round.
 
-CPU seconds and Newton iterations of each whole-converter run in the clean-clone run, one thread each with up to eight runs sharing the machine:
+CPU seconds and Newton iterations of each whole-converter run in the clean-clone run. Up to 17 runs shared the eight cores, so the seconds are about twice those of a run alone (a 64-level run at 20 MS/s took 790 to 1,100 CPU seconds alone this round); the iteration counts do not depend on the load. The 64-level runs at 20 MS/s add 234 to 264 CPU seconds of the model's block runs.
 
 | Run | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| dc64_20 | 889 s, 76,233 | 947 s, 79,293 | 893 s, 76,547 | 922 s, 81,022 |
-| dc64_20, mismatch seeds 1 to 3 | 840 s, 833 s, 756 s |  |  |  |
-| dc64_5 | 942 s, 85,543 | 946 s, 88,746 | 949 s, 85,364 | 982 s, 89,435 |
-| dc64_25 | 859 s, 72,721 |  |  |  |
-| sine | 891 s, 76,649 |  |  |  |
-| startup (two runs) | 489 s, 41,175 | 502 s, 41,801 | 481 s, 40,979 | 497 s, 43,579 |
-| speed_toggle |  | 388 s, 41,445 |  | 387 s, 42,151 |
+| dc64_20 | 1,659 s, 76,487 | 1,713 s, 79,589 | 1,697 s, 77,421 | 1,778 s, 81,151 |
+| dc64_5 | 1,747 s, 85,482 | 1,734 s, 88,300 | 1,686 s, 85,561 | 1,722 s, 89,132 |
+| dc64_25 | 910 s, 72,851 |  |  |  |
+| sine | 928 s, 76,626 |  |  |  |
+| startup (two runs) | 592 s, 41,131 | 556 s, 41,928 | 515 s, 41,261 | 498 s, 43,675 |
+| speed_toggle |  | 413 s, 40,997 |  | 436 s, 42,123 |
 
-The whole clean-clone run of `.ci/run` took 2,685 s (45 minutes) on eight cores, with one other simulation sharing the machine for its first half, and its analyses added up to about 310 CPU minutes. A 64-level run costs about 15 CPU minutes at either speed, against the 10 that the plan aims at, and CI stays over its 200 CPU-minute aim; both are listed in signoff/pending. That run ended SIGNOFF FAIL only on its pending list: the project row amp_pm_mismatch missed without a pending row, and the mismatch samples of dc64_20, listed as pending, met. The list now has both right: a second clean-clone run, of commit 476976b (the figures above, the list and these notes), ended SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe in 2,871 s, with `.ci/run` exiting 0. Its figures equal the first run's except sh_sfdr (within 0.35 dB) and a few start-up and residue readings in the fourth to sixth digit, so the runs are not bit-exact from one to the next.
+The whole clean-clone run of `.ci/run` took 70.5 minutes on eight cores (4,233 s), and its processes used 345 CPU minutes, against the 200 CPU minutes that CI aims at (listed as cost in signoff/pending). It ended SIGNOFF PASS for aub_amp1 and SIGNOFF FAIL for aubpipe on its pending list alone: eight rows listed as pending (the logic's four, model_match, amp_pm_mismatch and speed_toggle) had been met, and the planted model fault could not be counted, because the sndr row it is aimed at already misses at ss_cold and ss_hot. Only signoff/pending and the documents changed after that run: the list now holds dc64_20, sndr, the model fault, the cost and the crossed corners. The runs of one build are now identical from one clean clone to the next (design notes, "Runs that differed between clean clones").
 
 ## Use
 
