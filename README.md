@@ -124,6 +124,7 @@ Records too long for CI are make targets, and their results are in the datasheet
 | aub_flash2 | SPICE (spice/aub_flash2.spice) | see the file | 2-bit flash on aub_cmpf and stage 6's termination |
 | aubpipe | SPICE (spice/aubpipe.spice) | VDD VSS VINP VINN VCM VREFP VREFN IBIAS CLK SPEED D0..D14 | the converter |
 | aub_correct | SystemVerilog (rtl/) | clk rst_n raw[14:0] code[7:0] valid | alignment and correction |
+| aub_model | SystemVerilog (model/) | see the file | real-number model of the pipe, with parameters from block runs at each corner; drives the same aub_correct |
 
 Every stage uses the same amplifier, aub_amp1. Stages 2 to 6 first had smaller copies (aub_amp2 and aub_amp3), but once the output stage was sized to slew the worst step they came out equal to amp1, so one cell serves all six and its drawn layout is simulated in every stage. The amplifier's ports differ from the plan. CMR is gone, because the split-capacitor CMFB takes its reference from the voltages that the next stage forces on the output halves and needs only VCB. VFB (the CMFB capacitors' node) and VFBG (the output PMOS gates) are one node in use and are tied in the stage, but they are separate ports so that amp_ac can break the common-mode loop there. Stage 6's flash carries 100 fF on each output in place of a stage 7, because the amplifier's phase margin needs the load it was sized for.
 
