@@ -63,7 +63,7 @@ The input common mode may move 50 mV either side of VCM (sampler SFDR 64.7 dB or
 
 ## Linearity and spectrum (model)
 
-The model records (`make model-records`, run on the block parameters of the same sign-off run) give a 16,384-sample spectrum at 9.68 MHz and INL and DNL from a 65,536-sample sine histogram:
+The model records (scripts/model_records.tcl, run on the model bench's block parameters of the same sign-off run; `make model-records` does the same after block runs of its own) give a 16,384-sample spectrum at 9.68 MHz and INL and DNL from a 65,536-sample sine histogram:
 
 | Corner | SNDR (dB) | SFDR (dB) | ENOB | DNL (LSB) | INL max (LSB) | Missing codes |
 |---|---|---|---|---|---|---|
