@@ -1,4 +1,4 @@
-* dc64_5: 64 DC levels and two over-range levels at 5 MS/s, quarter currents
+* dc64_5: 64 DC levels and two over-range levels at 5 MS/s, low-speed currents
 
 .param period=200n speed=0 ibias=10u
 .include converter.spice

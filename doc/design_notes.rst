@@ -731,6 +731,34 @@ reads the synthesis period only from a `set clk_period` line, so ABC first ran w
 `-D 0`. At a placement density of 0.60 the router spent 93 s in one pass on two Metal3
 spacing violations, and at 0.50 routing takes 20 s.
 
+Documents against the shipped design
+------------------------------------
+
+Three statements in the README, the datasheet and the constraint file of aub_correct
+did not hold for the design as shipped. No row was missed by any of them.
+
+The datasheet said that valid rises six cycles after rst_n is released. FILL counts six
+rising edges and valid is registered from the count, so valid stays low for six edges
+and rises on the seventh, one code after the first whole conversion. logic_tb has
+always checked exactly this (FILL_EDGES = 6, then high). Only the wording changed.
+
+The README and the datasheet said that SPEED low runs the amplifiers at a quarter of
+their current. The switched mirror leg is twice the always-on one, so the ratio is
+(0.45 + 0.9)/0.45 = 3 by sizing, and the converter's power reads 2.42 against 0.87 mW
+at tt (dc64_20 and dc64_5 of the clean-clone run of commit b245d53). The documents now
+say about a third.
+
+The constraint file gave every decision -min 0.5 ns against the CLK edge that starts
+it. At ff_hot the decisions rise 0.37 to 0.57 ns after that edge, and the bound checked
+nothing anyway, because the hold check of a half-period path falls on the edge before.
+What hold depends on is the return to zero. Each decision falls back 1.55 to 1.70 ns
+after the CLK edge that captures it, at ff_hot and 20 MS/s, and 1.56 to 1.68 ns at
+5 MS/s (a scratch deck on the converter fixture, a near-Nyquist sine with each D output
+driving an sg13g2_buf_1, 32 and 22 cycles, `signoff sim` at ff_hot, outside CI). The
+file now sets -min 1.55 against the capturing edge, so the flow's hold check compares
+the return to zero with the clock tree of the capturing flip-flops, and the datasheet
+says that aub_correct must be clocked from CLK as it reaches aubpipe.
+
 Open failures
 -------------
 

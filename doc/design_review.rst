@@ -322,3 +322,10 @@ the 9 % step leaves 8 to 17 mV for the replica). No limit was eased.
        the limits still hold.
      - Rows power_20 and power_5 at tt; `make power-blocks`
      - Open: the budget line is exceeded, the power limits are met (see the README)
+   * - R27
+     - The datasheet put valid a cycle early and SPEED low at a quarter current, and the
+       decisions' hold bound checked nothing.
+     - Costs margin
+     - Corrected wording; return to zero as -min 1.55 ns on the capturing edge
+     - flow hold slack, logic_tb
+     - Fixed

@@ -14,14 +14,16 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # decisions
-# A comparator and its output latch give the decision 0.5 to 3.5 ns after the CLK edge that
-# starts it, so every raw bit gets -min 0.5 and -max 3.5 against that edge.
+# A decision arrives at most 3.5 ns after the CLK edge that starts it, and returns to zero
+# 1.55 ns after the edge that captures it (ff_hot). The -max delays are taken against the
+# starting edge and the -min delays against the capturing edge, so that the hold check
+# sees the return to zero against the clock tree of the capturing flip-flops.
 set fall_launched [get_ports {raw[0] raw[1] raw[4] raw[5] raw[8] raw[9] raw[12] raw[13] raw[14]}]
 set rise_launched [get_ports {raw[2] raw[3] raw[6] raw[7] raw[10] raw[11]}]
 set_input_delay -clock clk -clock_fall -max 3.5 $fall_launched
-set_input_delay -clock clk -clock_fall -min 0.5 $fall_launched
+set_input_delay -clock clk -min 1.55 -add_delay $fall_launched
 set_input_delay -clock clk -max 3.5 $rise_launched
-set_input_delay -clock clk -min 0.5 $rise_launched
+set_input_delay -clock clk -clock_fall -min 1.55 -add_delay $rise_launched
 
 # code and valid, read on the next rising edge
 set_output_delay -clock clk -max 10.0 [all_outputs]

@@ -1,6 +1,6 @@
 # aubpipe datasheet
 
-aubpipe is an 8-bit pipelined ADC for microcontrollers on IHP SG13G2. It converts a 1.0 Vpp differential input at 20 MS/s from the 1.2 V core supply (1.08 to 1.32 V, -40 to 85 C), and its SPEED pin drops it to 5 MS/s with a quarter of the amplifier current. A bootstrapped NMOS switch samples the input, six 1.5-bit stages follow and a 2-bit flash makes the last two bits. Every stage's amplifier is a switched opamp: its output stage is off while its stage samples, and the next stage's sampling switches are its split output devices, so it needs no cascode, Miller capacitor or mid-rail transmission gate at 1.2 V. The correction logic (aub_correct, SystemVerilog) aligns the stage decisions and adds them with one bit of overlap.
+aubpipe is an 8-bit pipelined ADC for microcontrollers on IHP SG13G2. It converts a 1.0 Vpp differential input at 20 MS/s from the 1.2 V core supply (1.08 to 1.32 V, -40 to 85 C), and its SPEED pin drops it to 5 MS/s with about a third of the amplifier current. A bootstrapped NMOS switch samples the input, six 1.5-bit stages follow and a 2-bit flash makes the last two bits. Every stage's amplifier is a switched opamp: its output stage is off while its stage samples, and the next stage's sampling switches are its split output devices, so it needs no cascode, Miller capacitor or mid-rail transmission gate at 1.2 V. The correction logic (aub_correct, SystemVerilog) aligns the stage decisions and adds them with one bit of overlap.
 
 All figures below name the run that made them and say whether they come from the schematic, the extracted layout of the amplifier, or the real-number model. Transient runs are noiseless; the model adds noise as an estimate from ngspice .noise.
 
@@ -14,7 +14,7 @@ All figures below name the run that made them and say whether they come from the
 | VREFP, VREFN | analog in | 0.80 V and 0.30 V | reference, 0.5 V differential |
 | IBIAS | current in | 10 uA (12.5 uA at 25 MS/s) | bias current into the pin, set by the host |
 | CLK | digital in | 0 to VDD | sample clock, stage 1 samples while CLK is high |
-| SPEED | digital in | 0 to VDD | high: 20 MS/s currents; low: a quarter, for 5 MS/s |
+| SPEED | digital in | 0 to VDD | high: 20 MS/s currents; low: about a third, for 5 MS/s |
 | D0 to D14 | digital out | 0 to VDD | stage decisions and flash thermometer, into aub_correct |
 | code[7:0], valid | digital out | logic supply | offset-binary output code and its valid flag, from aub_correct |
 | rst_n | digital in | logic supply | asynchronous reset of aub_correct, active low |
@@ -23,7 +23,7 @@ The bench sources that the figures assume are an input source of 25 ohm a side, 
 
 ## Timing
 
-Stage 1 tracks the input while CLK is high and holds it from the falling edge. The decisions leave stage 6 three cycles later, and aub_correct adds its registers, so each code appears on a rising edge of CLK 5.5 clock periods after the falling edge that ended its sample. valid rises six cycles after rst_n is released, with the first code that holds a whole conversion.
+Stage 1 tracks the input while CLK is high and holds it from the falling edge. The decisions leave stage 6 three cycles later, and aub_correct adds its registers, so each code appears on a rising edge of CLK 5.5 clock periods after the falling edge that ended its sample. valid stays low for six rising CLK edges after rst_n is released and rises on the seventh, one code after the first code that holds a whole conversion.
 
 | Mode | CLK | SPEED | IBIAS |
 |---|---|---|---|
@@ -35,7 +35,7 @@ Stage 1 tracks the input while CLK is high and holds it from the falling edge. T
 
 Each 1.5-bit stage compares its held input with +-Vref/4 (+-125 mV differential) in two StrongARM comparators, subtracts -Vref, 0 or +Vref through its sub-DAC and doubles the difference with a flip-around switched-capacitor MDAC whose sampling and feedback capacitors are equal (250, 125 and then 100 fF a side along the pipe). The redundancy of the 1.5-bit stage absorbs comparator offset and skew up to 125 mV at each stage. The flash compares the stage-6 output halves at -250, 0 and +250 mV. The code is the sum of (d_j + 1) 2^(7-j) over the six stages plus the flash code, so 0 V reads 127 to 128.
 
-The amplifier's output stage is off while its stage samples, and the split output devices then act as the next stage's sampling switches. Split-capacitor common-mode feedback sets each stage's output common mode from the voltages the next stage forces on the two output halves, and stage 6 is terminated as a stage 7 would be, so every common mode converges to VCM from the back of the pipe. SPEED scales the amplifier currents by four. The tail bias of each stage is held while its amplifier is on, so a change of SPEED reaches an amplifier in its off phase, together with the common-mode level its feedback is reset to.
+The amplifier's output stage is off while its stage samples, and the split output devices then act as the next stage's sampling switches. Split-capacitor common-mode feedback sets each stage's output common mode from the voltages the next stage forces on the two output halves, and stage 6 is terminated as a stage 7 would be, so every common mode converges to VCM from the back of the pipe. SPEED scales the amplifier currents by about three. The tail bias of each stage is held while its amplifier is on, so a change of SPEED reaches an amplifier in its off phase, together with the common-mode level its feedback is reset to.
 
 ## Performance
 
@@ -118,4 +118,6 @@ The curves are drawn by scripts/plots.tcl (`make plots`) from a sign-off run fol
 
 ## Correction logic
 
-aub_correct is 190 cells and 4,623 um2 in the kit's standard cells after the stock OpenROAD flow at 40 ns. It routes with no violation and has +0.259 ns and +0.110 ns of worst slack at the slow and fast corners with a 5 % derate, and the flow's report gives 124 uW at its slow corner and 188 uW at its fast corner with its default switching activity. This power is not in the analog figures above. rst_n is asynchronous and is not synchronised inside aub_correct, so the host must release it clear of a clock edge.
+aub_correct is 190 cells and 4,623 um2 in the kit's standard cells after the stock OpenROAD flow at 40 ns (`make flow`). It routes with no violation and has +0.259 ns and +0.110 ns of worst slack at the slow and fast corners with a 5 % derate, both on hold between alignment registers. The flow's report gives 124 uW at its slow corner and 188 uW at its fast corner with its default switching activity. This power is not in the analog figures above.
+
+aub_correct must be clocked from CLK as it reaches aubpipe. Each decision returns to zero 1.55 ns after the CLK edge that captures it (ff_hot, whole converter with the extracted amplifier and each D output driving an sg13g2_buf_1, at 20 and 5 MS/s, a run outside CI), so the logic's clock must reach its flip-flops within that time, less their hold time. The constraint file gives this as the decisions' minimum input delay against the capturing edge, and the routed logic meets it with +1.183 ns and +1.392 ns of hold slack at the slow and fast corners (OpenSTA on the result of `make flow`, outside CI). rst_n is asynchronous and is not synchronised inside aub_correct, so the host must release it clear of a clock edge.
