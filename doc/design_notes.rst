@@ -759,32 +759,60 @@ file now sets -min 1.55 against the capturing edge, so the flow's hold check com
 the return to zero with the clock tree of the capturing flip-flops, and the datasheet
 says that aub_correct must be clocked from CLK as it reaches aubpipe.
 
+Summing-node resets of stages 2 to 6
+------------------------------------
+
+The model's SNDR read 41.6 dB at ss_cold and 43.3 dB at ss_hot, and review finding R25
+put this down to stage 2 not finishing a large step. A block run at ss_cold (the model
+bench's deck with the summing nodes and amp2's first-stage outputs saved) showed
+otherwise. Stage 2 took in 0.480 V from stage 1 and ended its amplify phase at 0.420 V
+against an ideal 0.461 V, yet its summing nodes had settled within 0.3 mV four
+nanoseconds before the end, so the amplifier had finished. The error came in with the
+sample. When P2E fell, XP and XN stood 5.3 mV apart, because the plates' tracking current
+flowed through the 0.6 um resets, and amp2's first stage, which stays biased while its
+stage samples, turned that into 0.14 V between AP and AN. As the loop brought the first
+stage back to balance, the charge of its 84 um input devices (the gate-drain overlap
+above all) moved onto the summing nodes, and Cf carried it to the output.
+
+The resets are now 2.8 um in stage 2 and 2.2 um in stages 3 to 6, as stage 1's were
+widened for a related reason (see "Sampler distortion at the slow corners"). In the same
+block run XP and XN are then 0.6 mV apart at the sample, AP and AN within 2 mV, and
+stage 2 ends at 0.467 V for an ideal 0.465 V. With 3.0 and 2.5 um the run stopped in the
+supply ramp with the PSP NaN of "Stops just after the rising clock edge".
+
+With the wider resets (`signoff sim`, amplifier extracted) the model's SNDR reads 48.0,
+48.3, 47.4 and 47.3 dB at tt, ss_cold, ss_hot and ff_hot, where it read 48.1, 41.6, 43.3
+and 47.2 dB. The 64 levels at 20 MS/s read 0.98, 0, 0.98 and 1.0 LSB (1.047 LSB at
+ss_hot before), and the near-Nyquist transistor sine reads 49.7, 48.7 and 48.6 dB SINAD
+at tt, ss_hot and ff_hot.
+
+The model had first fitted this error as a static compression of stage 2 (model_lsb 4
+at ss_cold). Since the previous round it has taken each stage's step response from the
+block run's waves (a jump at turn-on, a slope that rises with the remaining error, then
+exponential settling), starting from the levels that the next stage forced on the output
+halves in the off phase, and model_lsb reads 1 at every corner.
+
 Open failures
 -------------
 
 These are met and not mended yet. Each one that misses a row stands in signoff/pending
 with its figure.
 
-The 64 levels at 20 MS/s read 1.047 LSB at ss_hot and exactly 1.0 LSB at ff_hot, where
-the pattern of four codes high at the bottom and four low at the top is symmetric. Both
-are the finite-gain pattern of "Amplifier gain at the ends of the range, third round".
+The 64 levels at 20 MS/s read exactly 1.0 LSB at ff_hot, where the finite-gain pattern
+of "Amplifier gain at the ends of the range, third round" (four codes high at the bottom
+and four low at the top) is symmetric. The row is met there with no margin.
 
-The model's SNDR is 41.6 dB at ss_cold and 43.3 dB at ss_hot against 47 (review finding
-R25). Stage 2 ends a 0.92 V differential step 57 mV short at ss_cold, with its output
-common mode kicked to 0.47 V at turn-on and still rising at the end of the phase, while
-stage 1 finishes the same step within 1 mV. The 64-level ramp hides it, because its
-steps are small. The model first fitted this as a static compression of stage 2 and
-read model_lsb 4 at ss_cold. It now takes each stage's step response from the block
-run's waves (a jump at turn-on, a slope that rises with the remaining error, then
-exponential settling), starting from the levels the next stage forced on the output
-halves in the off phase, and model_lsb reads 1 at every corner.
+The model's SNDR meets its row with 0.3 and 0.4 dB to spare at ff_hot and ss_hot.
+Stage 1's finite gain and settling now take most of what is lost there: with stage 1's
+parameters made ideal, the model reads 48.9 and 49.1 dB.
 
 At ff_hot stages 1 to 4 end the amplify phase 31 to 36 mV under VCM in common mode,
 and the stage comparators' thresholds move with it (review finding R24).
 
-The PSP NaN of "Stops just after the rising clock edge" is avoided, not removed: two
-crossed-corner sampler runs of the previous round stopped with it, and the crossings
-have not run on this round's bias.
+The PSP NaN of "Stops just after the rising clock edge" is avoided, not removed. With
+the wider resets the near-Nyquist transistor sine at ss_cold (`make sine-corners`, not
+part of CI) stopped at 35.2 ns, in the supply ramp, with "timestep too small, cause
+unrecorded", while the same circuit ran through dc64_20 at every corner.
 
 At the cold corners most of amp_ac's operating points still converge only through gmin
 stepping, and whether one converges directly depends on the run's history.

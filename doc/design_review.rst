@@ -307,11 +307,15 @@ the 9 % step leaves 8 to 17 mV for the replica). No limit was eased.
        nearly every sample: the transistor sine at ss_cold reads 39.7 dB SINAD, and the
        model's SNDR reads 42.8 dB at ss_cold and 45.2 dB at ss_hot against 47.
      - Blocks for silicon
-     - Stages 2 to 6 must finish a 0.95 V step at ss_cold within 0.5 % (more
-       output-stage current or headroom and faster common-mode recovery after turn-on),
-       and the model must carry the history of each stage's output.
+     - The model carries the history of each stage's output. The cause was not
+       slewing: stage 2's summing nodes had settled, but they stood 5.3 mV apart when
+       its sample was taken, through the 0.6 um resets, and the first stage's imbalance
+       came back as input-pair charge at the output. The resets of stages 2 to 6 are now
+       2.8 and 2.2 um (design notes, "Summing-node resets of stages 2 to 6").
      - Row sndr (model) at every corner, row model_match (dc64_20.model_lsb)
-     - Open: the rows miss at ss_cold and ss_hot and stand in signoff/pending
+     - Fixed: the model's SNDR reads 48.0, 48.3, 47.4 and 47.3 dB at tt, ss_cold, ss_hot
+       and ff_hot, and the transistor sine 49.7, 48.7 and 48.6 dB at tt, ss_hot and
+       ff_hot (`signoff sim`)
    * - R26
      - The four-times mirror legs raise the bias block's own supply current from 130 to
        186 uA at SPEED high and from 65 to 84 uA at SPEED low (aub_bias alone, tt), so
