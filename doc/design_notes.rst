@@ -630,6 +630,35 @@ The flash bench ran at the five crossings after this round's changes: the larges
 threshold move is 2.7, 2.0, 2.1, 1.4 and 2.3 mV (in the order of the table), against
 the 15 mV row.
 
+The crossings ran a third time, with the model bench as well, on the circuit with 2.8 and
+2.2 um resets in stages 2 to 6, which did not land (`signoff sim` of a scratch
+configuration, outside CI, amplifier extracted):
+
+============================== ======= ======= ======== ======= ======= ======= ===== =====
+Corner                         gain_db pm_min  gain_end err_pct peak_v  sfdr_db shift sndr
+============================== ======= ======= ======== ======= ======= ======= ===== =====
+ff, 1.08 V, 85 C, bcs          56.9    51.7    52.2     0.40    0.441   64.3    2.7   45.4
+ff, 1.08 V, 27 C, bcs          58.5    53.5    54.9     0.29    0.441   67.2    1.9   47.6
+ss, 1.32 V, 27 C, wcs          62.8    59.7    61.8     0.21    0.442   75.1    2.1   47.6
+ss, 1.08 V, -40 C, bcs         64.8    64.5    62.6     0.15    0.443   73.0    8.9   48.9
+ff, 1.32 V, 85 C, wcs          58.0    52.3    56.9     0.26    0.442   68.6    0.3   46.8
+============================== ======= ======= ======== ======= ======= ======= ===== =====
+
+Every run finished, the two sampler runs that had stopped among them. With three
+mismatch seeds at each crossing the least phase margin is 50.9 degrees (ff, 1.08 V,
+85 C), the peak residue at most 0.446 V and the threshold violation at most 21.5 mV.
+The model's SNDR misses its 47 dB at fast transistors and 85 C, with 45.4 dB at 1.08 V
+and 46.8 dB at 1.32 V with slow passives. Stage 1 sets it there: with stage 1's
+parameters made ideal the model reads 48.6 and 49.1 dB, and with its step response
+alone made ideal 48.4 and 48.8 dB. Its fitted settling time constant is 4.7 and 4.5 ns
+(3.9 ns at ff_hot), far slower than stage 1's loop crossover of 117 MHz at 20 MS/s would
+give, so a slower part of the step response sets it. That part is not found yet. The
+common-mode loop, which crosses over at 16 to 35 MHz there and recovers from the dip
+that every large step makes, is the first suspect. These two cases stand in
+signoff/pending. The flash's largest move grew from 1.4 to 8.9 mV at slow transistors
+with fast passives and -40 C, still within its 15 mV. The shipped circuit has not run
+at the crossings since this round's bias change.
+
 Runs that differed between clean clones
 ---------------------------------------
 
@@ -762,29 +791,44 @@ says that aub_correct must be clocked from CLK as it reaches aubpipe.
 Summing-node resets of stages 2 to 6
 ------------------------------------
 
-The model's SNDR read 41.6 dB at ss_cold and 43.3 dB at ss_hot, and review finding R25
+The model's SNDR reads 41.6 dB at ss_cold and 43.3 dB at ss_hot, and review finding R25
 put this down to stage 2 not finishing a large step. A block run at ss_cold (the model
-bench's deck with the summing nodes and amp2's first-stage outputs saved) showed
-otherwise. Stage 2 took in 0.480 V from stage 1 and ended its amplify phase at 0.420 V
-against an ideal 0.461 V, yet its summing nodes had settled within 0.3 mV four
-nanoseconds before the end, so the amplifier had finished. The error came in with the
-sample. When P2E fell, XP and XN stood 5.3 mV apart, because the plates' tracking current
-flowed through the 0.6 um resets, and amp2's first stage, which stays biased while its
-stage samples, turned that into 0.14 V between AP and AN. As the loop brought the first
-stage back to balance, the charge of its 84 um input devices (the gate-drain overlap
-above all) moved onto the summing nodes, and Cf carried it to the output.
+bench's deck with the summing nodes and amp2's first-stage outputs saved) shows
+otherwise. Stage 2 takes in 0.480 V from stage 1 and ends its amplify phase at 0.420 V
+against an ideal 0.461 V, yet its summing nodes have settled within 0.3 mV four
+nanoseconds before the end, so the amplifier has finished. The error comes in with the
+sample. When P2E falls, XP and XN stand 5.3 mV apart, because the plates' tracking
+current flows through the 0.6 um resets, and amp2's first stage, which stays biased
+while its stage samples, turns that into 0.14 V between AP and AN. As the loop brings
+the first stage back to balance, the charge of its 84 um input devices (the gate-drain
+overlap above all) moves onto the summing nodes, and Cf carries it to the output.
 
-The resets are now 2.8 um in stage 2 and 2.2 um in stages 3 to 6, as stage 1's were
-widened for a related reason (see "Sampler distortion at the slow corners"). In the same
-block run XP and XN are then 0.6 mV apart at the sample, AP and AN within 2 mV, and
-stage 2 ends at 0.467 V for an ideal 0.465 V. With 3.0 and 2.5 um the run stopped in the
-supply ramp with the PSP NaN of "Stops just after the rising clock edge".
+Wider resets remove it, as the wider stage-1 resets did for a related fault (see
+"Sampler distortion at the slow corners"), but they have not landed, because the
+converter's benches then met the PSP NaN of "Stops just after the rising clock edge":
 
-With the wider resets (`signoff sim`, amplifier extracted) the model's SNDR reads 48.0,
-48.3, 47.4 and 47.3 dB at tt, ss_cold, ss_hot and ff_hot, where it read 48.1, 41.6, 43.3
-and 47.2 dB. The 64 levels at 20 MS/s read 0.98, 0, 0.98 and 1.0 LSB (1.047 LSB at
-ss_hot before), and the near-Nyquist transistor sine reads 49.7, 48.7 and 48.6 dB SINAD
-at tt, ss_hot and ff_hot.
+=================== ============================ ======================================
+Resets, stage 2     Block run at ss_cold         Runs
+and stages 3 to 6
+=================== ============================ ======================================
+0.6 and 0.5 um      XP - XN 5.3 mV, stage 2      every clean-clone CI run finished
+(shipped)           ends 41 mV short
+2.8 and 2.2 um      0.6 mV, 3 mV over            residue stopped at ss_hot (500.5 ns)
+                                                 and in a tt mismatch sample of the
+                                                 clean-clone CI run
+2.0 and 1.6 um      0.7 mV, 2 mV over            residue stopped in a tt mismatch
+                                                 sample (1.70 us)
+3.0 and 2.5 um      stopped in the supply ramp
+=================== ============================ ======================================
+
+With 2.8 and 2.2 um (`signoff sim`, amplifier extracted) the model's SNDR read 48.0,
+48.3, 47.4 and 47.3 dB at tt, ss_cold, ss_hot and ff_hot, the 64 levels at 20 MS/s 0.98,
+0, 0.98 and 1.0 LSB with every mismatch sample within 0.98 LSB, and the near-Nyquist
+transistor sine 49.7, 48.7 and 48.6 dB SINAD at tt, ss_hot and ff_hot. At ss_cold that
+sine stopped in the supply ramp, and with the ramp at 50 ns in place of 40 ns it read
+49.8 dB, where the shipped circuit read 39.7 dB. Every other bench of that clean-clone
+run finished and met its row. With 2.0 and 1.6 um the model read 48.3, 48.1, 47.4 and
+47.1 dB. The fix waits on the NaN, and the sndr row stays in signoff/pending.
 
 The model had first fitted this error as a static compression of stage 2 (model_lsb 4
 at ss_cold). Since the previous round it has taken each stage's step response from the
@@ -798,21 +842,19 @@ Open failures
 These are met and not mended yet. Each one that misses a row stands in signoff/pending
 with its figure.
 
-The 64 levels at 20 MS/s read exactly 1.0 LSB at ff_hot, where the finite-gain pattern
-of "Amplifier gain at the ends of the range, third round" (four codes high at the bottom
-and four low at the top) is symmetric. The row is met there with no margin.
+The 64 levels at 20 MS/s read 1.047 LSB at ss_hot and exactly 1.0 LSB at ff_hot, where
+the pattern of four codes high at the bottom and four low at the top is symmetric. Both
+are the finite-gain pattern of "Amplifier gain at the ends of the range, third round".
 
-The model's SNDR meets its row with 0.3 and 0.4 dB to spare at ff_hot and ss_hot.
-Stage 1's finite gain and settling now take most of what is lost there: with stage 1's
-parameters made ideal, the model reads 48.9 and 49.1 dB.
+The model's SNDR is 41.6 dB at ss_cold and 43.3 dB at ss_hot against 47 (review finding
+R25), from stage 2's sample (see "Summing-node resets of stages 2 to 6").
 
 At ff_hot stages 1 to 4 end the amplify phase 31 to 36 mV under VCM in common mode,
 and the stage comparators' thresholds move with it (review finding R24).
 
-The PSP NaN of "Stops just after the rising clock edge" is avoided, not removed. With
-the wider resets the near-Nyquist transistor sine at ss_cold (`make sine-corners`, not
-part of CI) stopped at 35.2 ns, in the supply ramp, with "timestep too small, cause
-unrecorded", while the same circuit ran through dc64_20 at every corner.
+The PSP NaN of "Stops just after the rising clock edge" is avoided, not removed, and it
+now holds back the fix of R25: each of three wider sizes of the stage 2 to 6 resets
+stopped at least one run with it.
 
 At the cold corners most of amp_ac's operating points still converge only through gmin
 stepping, and whether one converges directly depends on the run's history.

@@ -166,7 +166,7 @@ covering bench or part does not exist yet.
        root returned NaN (design notes, "Stops just after the rising clock edge"). The
        chains now end in drivers sized for their 40 to 85 fF.
      - dc64_5 at every corner; `make sine-corners`
-     - Fixed for the locked corners: every converter run of the clean-clone run finished. The PSP NaN is avoided, not removed: two sampler runs at crossed corners stopped with it
+     - Fixed for the locked corners: every converter run of the clean-clone run finished. The PSP NaN is avoided, not removed: two sampler runs at crossed corners stopped with it, and every wider size of the stage 2 to 6 resets tried for R25 stopped at least one run with it (the residue bench, the sine at ss_cold, the model's block run), which holds that fix back
    * - R16
      - The peak-residue rows read the sine's amplitude, not the redundancy: a comparator
        error up to about 97 mV would not raise the peak.
@@ -308,14 +308,15 @@ the 9 % step leaves 8 to 17 mV for the replica). No limit was eased.
        model's SNDR reads 42.8 dB at ss_cold and 45.2 dB at ss_hot against 47.
      - Blocks for silicon
      - The model carries the history of each stage's output. The cause was not
-       slewing: stage 2's summing nodes had settled, but they stood 5.3 mV apart when
-       its sample was taken, through the 0.6 um resets, and the first stage's imbalance
-       came back as input-pair charge at the output. The resets of stages 2 to 6 are now
-       2.8 and 2.2 um (design notes, "Summing-node resets of stages 2 to 6").
+       slewing: stage 2's summing nodes settle, but they stand 5.3 mV apart when its
+       sample is taken, through the 0.6 um resets, and the first stage's imbalance comes
+       back as input-pair charge at the output. Wider resets in stages 2 to 6 remove it
+       (design notes, "Summing-node resets of stages 2 to 6").
      - Row sndr (model) at every corner, row model_match (dc64_20.model_lsb)
-     - Fixed: the model's SNDR reads 48.0, 48.3, 47.4 and 47.3 dB at tt, ss_cold, ss_hot
-       and ff_hot, and the transistor sine 49.7, 48.7 and 48.6 dB at tt, ss_hot and
-       ff_hot (`signoff sim`)
+     - Open: with 2.8 and 2.2 um resets the model read 47.3 dB or more at every corner
+       and the transistor sine 48.6 dB or more, but the residue bench stopped with the
+       PSP NaN of R15 in the clean-clone CI run, as did 2.0 and 1.6 um in one mismatch
+       sample, so the fix has not landed and the row stands in signoff/pending
    * - R26
      - The four-times mirror legs raise the bias block's own supply current from 130 to
        186 uA at SPEED high and from 65 to 84 uA at SPEED low (aub_bias alone, tt), so

@@ -112,12 +112,9 @@ XCFP XP CFP cap_cmim w=9.129e-6 l=9.129e-6 m=1
 XCSN XN CSN cap_cmim w=9.129e-6 l=9.129e-6 m=1
 XCFN XN CFN cap_cmim w=9.129e-6 l=9.129e-6 m=1
 
-* Summing-node reset. At 0.6 um it let the plates' tracking current hold XP and XN 5 mV
-* apart at ss_cold as the sample was taken. amp1's first stage turned that into a 0.14 V
-* imbalance, and the charge its input pair gave back on returning to balance left the
-* residue 40 mV short. At 2.8 um they stay within 0.6 mV.
-XMRP XP SE VCMI VSS sg13_lv_nmos w=2.8u l=0.13u ng=1 m=1
-XMRN XN SE VCMI VSS sg13_lv_nmos w=2.8u l=0.13u ng=1 m=1
+* reset scaled with the capacitors
+XMRP XP SE VCMI VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMRN XN SE VCMI VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 
 * sub-DAC widths scale with Cs
 XDAC VDD VSS A AB HI HIB LO LOB CSP CSN VREFP VREFN VCM aub_stage_dac wp=6u wn=2u
@@ -152,9 +149,9 @@ XCFP XP CFP cap_cmim w=8.165e-6 l=8.165e-6 m=1
 XCSN XN CSN cap_cmim w=8.165e-6 l=8.165e-6 m=1
 XCFN XN CFN cap_cmim w=8.165e-6 l=8.165e-6 m=1
 
-* summing-node reset, wide for the same reason as stage 2's
-XMRP XP SE VCMI VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 m=1
-XMRN XN SE VCMI VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 m=1
+* reset scaled with the capacitors
+XMRP XP SE VCMI VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMRN XN SE VCMI VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * sub-DAC widths scale with Cs, with a floor for the wiring
 XDAC VDD VSS A AB HI HIB LO LOB CSP CSN VREFP VREFN VCM aub_stage_dac wp=5u wn=1.6u
