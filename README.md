@@ -50,7 +50,9 @@ With mismatch (three fixed seeds at tt) the 64 levels read 0.75, 0.98 and 0.97 L
 
 The correction logic meets its rows: logic_tb reports 0 failures over its sequences, the Icarus reset test 0 unknown outputs, and the stock OpenROAD flow at 40 ns routes it with 0 violations and +0.259 ns (slow) and +0.110 ns (fast) of worst slack with a 5 % derate (the worst is hold at both corners). The routed logic is 190 cells and 4,623 um2 without fillers, and the flow's report gives 124 uW at its slow corner and 188 uW at its fast one with its default switching activity, apart from the analog power above. Of the four planted faults, three are caught: the layout fault of aub_amp1 (LVS), stage 1's feedback capacitor at the wrong size (residue) and one stage's alignment one cycle short (logic_tb). The fourth, stage 2's feedback capacitor at 100 fF, takes the model's SNDR to 29.8 dB at tt in a patched copy, but the sign-off cannot count it while the sndr row misses at ss_cold and ss_hot without it.
 
-The 64 levels at ss_hot read four codes one high near stage-2 thresholds (ideal codes 45, 109, 173 and 215) and the top level one low: the finite-gain pattern of a 1.5-bit pipe, with the amplifier's gain 54.8 dB at +-0.49 V there (design notes, "Amplifier gain at the ends of the range, third round"). The model's SNDR misses at the slow corners because stages 2 to 6 do not finish a large step there (review finding R25), which the 64-level ramp does not show and a near-Nyquist sine does. A transistor sine at ss_cold, run outside CI before the last bias change, read 39.7 dB.
+The 64 levels at ss_hot read four codes one high near stage-2 thresholds (ideal codes 45, 109, 173 and 215) and the top level one low: the finite-gain pattern of a 1.5-bit pipe, with the amplifier's gain 54.8 dB at +-0.49 V there (design notes, "Amplifier gain at the ends of the range, third round"). The model's SNDR misses at the slow corners because of stage 2's sample (review finding R25). Its summing nodes stand 5.3 mV apart at ss_cold when the sample is taken, through the 0.6 um resets, and the charge that amp2's input pair gives back as its first stage returns to balance leaves the residue up to 41 mV short, which the 64-level ramp does not show and a near-Nyquist sine does. A transistor sine at ss_cold read 39.7 dB. Wider resets in stages 2 to 6 remove the error (with 2.8 and 2.2 um the model read 47.3 to 48.3 dB at the four corners, the 64 levels 0 to 1.0 LSB and the transistor sine 48.6 to 49.8 dB, `signoff sim`), but the residue bench then stopped with the PSP NaN of review finding R15 in a clean-clone run of `.ci/run`, so they have not landed (design notes, "Summing-node resets of stages 2 to 6").
+
+The crossings of the specification's ranges (fast transistors at 1.08 V and 85 C and at 27 C, slow ones at 1.32 V and 27 C, and each with the passives of the other extreme) ran once outside CI on the circuit with those wider resets: amp_ac, residue, sh_sfdr and flash_th met every row there, and the model's SNDR read 45.4 dB at fast transistors, 1.08 V and 85 C, and 46.8 dB at 1.32 V and 85 C with slow passives, set by stage 1's step response (design notes, "Crossed corners"). Both stand in signoff/pending.
 
 The input common mode may sit anywhere within 50 mV of VCM: sh_sfdr with the input common mode at VCM - 50 mV and at VCM + 50 mV and the peaks 2 LSB beyond the full scale read 64.7 dB or more at the four corners in the previous round (`make sh-range`, run one by one with `signoff sim`). It was not run again on this round's bias, and `make dc64-cm` and `make sine-corners` were not run on the present circuit.
 
@@ -67,7 +69,7 @@ CPU seconds and Newton iterations of each whole-converter run in the clean-clone
 | startup (two runs) | 592 s, 41,131 | 556 s, 41,928 | 515 s, 41,261 | 498 s, 43,675 |
 | speed_toggle |  | 413 s, 40,997 |  | 436 s, 42,123 |
 
-The whole clean-clone run of `.ci/run` took 70.5 minutes on eight cores (4,233 s), and its processes used 345 CPU minutes, against the 200 CPU minutes that CI aims at (listed as cost in signoff/pending). It ended SIGNOFF PASS for aub_amp1 and SIGNOFF FAIL for aubpipe on its pending list alone: eight rows listed as pending (the logic's four, model_match, amp_pm_mismatch and speed_toggle) had been met, and the planted model fault could not be counted, because the sndr row it is aimed at already misses at ss_cold and ss_hot. Only signoff/pending and the documents changed after that run: the list now holds dc64_20, sndr, the model fault, the cost and the crossed corners. A second clean-clone run, of commit 206f59d (this list and the documents), ended SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe, with `.ci/run` exiting 0 after 49.0 minutes and 330 CPU minutes, and every figure equal to the first run's to the printed digit: the runs of one build are now identical from one clean clone to the next (design notes, "Runs that differed between clean clones"). A third clean-clone run, of commit 5f9a0ed (the documents and the decision constraints of aub_correct), exited 0 after 76.2 minutes and 498 CPU minutes (user and system time of `.ci/run`), with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe. Its figures and the Newton iterations of every whole-converter run equal those above, and its 64-level runs at 20 MS/s took 1,011 to 1,083 CPU seconds.
+The whole clean-clone run of `.ci/run` took 70.5 minutes on eight cores (4,233 s), and its processes used 345 CPU minutes, against the 200 CPU minutes that CI aims at (listed as cost in signoff/pending). It ended SIGNOFF PASS for aub_amp1 and SIGNOFF FAIL for aubpipe on its pending list alone: eight rows listed as pending (the logic's four, model_match, amp_pm_mismatch and speed_toggle) had been met, and the planted model fault could not be counted, because the sndr row it is aimed at already misses at ss_cold and ss_hot. Only signoff/pending and the documents changed after that run: the list now holds dc64_20, sndr, the model fault, the cost and the crossed corners. A second clean-clone run, of commit 206f59d (this list and the documents), ended SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe, with `.ci/run` exiting 0 after 49.0 minutes and 330 CPU minutes, and every figure equal to the first run's to the printed digit: the runs of one build are now identical from one clean clone to the next (design notes, "Runs that differed between clean clones"). A third clean-clone run, of commit 5f9a0ed (the documents and the decision constraints of aub_correct), exited 0 after 76.2 minutes and 498 CPU minutes (user and system time of `.ci/run`), with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe. Its figures and the Newton iterations of every whole-converter run equal those above, and its 64-level runs at 20 MS/s took 1,011 to 1,083 CPU seconds. A clean-clone run of commit aada24b, with wider summing-node resets in stages 2 to 6, ended SIGNOFF FAIL for aubpipe after 117 minutes with other runs sharing the machine: the residue bench stopped with the PSP NaN at ss_hot and in one mismatch sample, although the sndr and dc64_20 rows were met, and the resets went back (design notes, "Summing-node resets of stages 2 to 6"). The last clean-clone run, of commit f481de1 (the circuit of 5f9a0ed, with the documents of this round), exited 0 after 77.0 minutes and 511 CPU minutes, with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe, every figure and Newton iteration count equal to those above, and 64-level runs at 20 MS/s of 1,159 to 1,349 CPU seconds.
 
 ## Use
 

@@ -59,7 +59,7 @@ Every figure in this table comes from one clean-clone run of the sign-off (`sign
 | Stretch: 64 levels at 25 MS/s | <= 1 LSB | 0.98 |  |  |  | extracted amplifier |
 | Stretch: SNDR | >= 49 dB | 48.1 | 41.6 | 43.3 | 47.2 | model |
 
-The input common mode may move 50 mV either side of VCM (sampler SFDR 64.7 dB or more at the four corners with the peaks 2 LSB over the range, a run of the previous round). The 64-level miss at ss_hot is the finite-gain pattern of the pipe, and the SNDR misses at the slow corners come from stages 2 to 6, which do not finish a large step there. Both are open in the design and are described in the README.
+The input common mode may move 50 mV either side of VCM (sampler SFDR 64.7 dB or more at the four corners with the peaks 2 LSB over the range, a run of the previous round). The 64-level miss at ss_hot is the finite-gain pattern of the pipe. The SNDR misses at the slow corners come from stage 2's sample, which carries the imbalance of amp2's first stage through its summing-node resets. Both are open in the design and are described in the README.
 
 ## Linearity and spectrum (model)
 
