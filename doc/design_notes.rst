@@ -799,9 +799,10 @@ against an ideal 0.461 V, yet its summing nodes have settled within 0.3 mV four
 nanoseconds before the end, so the amplifier has finished. The error comes in with the
 sample. When P2E falls, XP and XN stand 5.3 mV apart, because the plates' tracking
 current flows through the 0.6 um resets, and amp2's first stage, which stays biased
-while its stage samples, turns that into 0.14 V between AP and AN. As the loop brings
-the first stage back to balance, the charge of its 84 um input devices (the gate-drain
-overlap above all) moves onto the summing nodes, and Cf carries it to the output.
+while its stage samples, turns that into 0.14 V between AP and AN. The sampled 5.3 mV gives 11 mV of the error
+at the output. Most of the rest is charge that the 84 um input devices move onto the
+summing nodes as the loop brings the first stage back to balance, and Cf carries it to
+the output (about 30 mV by an estimate from their gate-drain overlap capacitance).
 
 Wider resets remove it, as the wider stage-1 resets did for a related fault (see
 "Sampler distortion at the slow corners"), but they have not landed, because the
@@ -813,10 +814,10 @@ and stages 3 to 6
 =================== ============================ ======================================
 0.6 and 0.5 um      XP - XN 5.3 mV, stage 2      every clean-clone CI run finished
 (shipped)           ends 41 mV short
-2.8 and 2.2 um      0.6 mV, 3 mV over            residue stopped at ss_hot (500.5 ns)
+2.8 and 2.2 um      0.6 mV, ends 3 mV over       residue stopped at ss_hot (500.5 ns)
                                                  and in a tt mismatch sample of the
                                                  clean-clone CI run
-2.0 and 1.6 um      0.7 mV, 2 mV over            residue stopped in a tt mismatch
+2.0 and 1.6 um      0.7 mV, ends 2 mV over       residue stopped in a tt mismatch
                                                  sample (1.70 us)
 3.0 and 2.5 um      stopped in the supply ramp
 =================== ============================ ======================================
