@@ -134,7 +134,7 @@ Output common mode with the switches at the rails
 -------------------------------------------------
 
 With the power switches at the rails, the PMOS sources of each output half float down
-to about VFBG + |Vth| while the amplifier is off and jump back to VDD when it turns on.
+to about VFBG + \|Vth\| while the amplifier is off and jump back to VDD when it turns on.
 Through the gate capacitance of MPA and MPB that pushes charge onto VFB, which cuts the
 PMOS current until the CMFB pulls the outputs down to restore it. The 64 levels at
 ff_hot read 3.0 LSB with the stage-5 output common mode at 0.455 V and stage 6 at
@@ -445,17 +445,17 @@ simulating Magic's finger-by-finger netlist.
 The sparse solver was the next cost. The same window of twelve cycles of dc64_20 at tt
 (0.6 us, one thread, the machine shared) gave:
 
-=====================================  ==================  ===========
-Netlist and options                    Newton iterations   CPU seconds
-=====================================  ==================  ===========
-Magic's fingers, Sparse 1.3            11,074              226
-Magic's fingers, KLU                   11,074              182
-Fingers merged, Sparse 1.3             11,117              157
-Fingers merged, KLU                    11,119              144
-Merged, KLU, largest step 1 ns         9,828               162
-Merged, KLU, Gear integration          15,377              198
-Merged, KLU, vntol 10 uV, abstol 0.1 nA 10,930             175
-=====================================  ==================  ===========
+========================================  ==================  ===========
+Netlist and options                       Newton iterations   CPU seconds
+========================================  ==================  ===========
+Magic's fingers, Sparse 1.3               11,074              226
+Magic's fingers, KLU                      11,074              182
+Fingers merged, Sparse 1.3                11,117              157
+Fingers merged, KLU                       11,119              144
+Merged, KLU, largest step 1 ns            9,828               162
+Merged, KLU, Gear integration             15,377              198
+Merged, KLU, vntol 10 uV, abstol 0.1 nA   10,930              175
+========================================  ==================  ===========
 
 KLU and the merged fingers stay. A 1 ns largest step saves 12 % of the iterations at
 20 MS/s, but PSP returned NaN in more runs with larger steps, so
