@@ -805,31 +805,48 @@ summing nodes as the loop brings the first stage back to balance, and Cf carries
 the output (about 30 mV by an estimate from their gate-drain overlap capacitance).
 
 Wider resets remove it, as the wider stage-1 resets did for a related fault (see
-"Sampler distortion at the slow corners"), but they have not landed, because the
-converter's benches then met the PSP NaN of "Stops just after the rising clock edge":
+"Sampler distortion at the slow corners"). So does a switch across the pair: the
+tracking current is differential, so a 1.2 um NMOS from XP to XN on SE (1.0 um in stages
+3 to 6) gives the differential path about five times the conductance of the 0.6 um
+resets, with less gate on the early phase than two 2.8 um resets. Either way the
+summing nodes then follow stage 1's output less, and that showed a second fault, which
+the weak resets had hidden: stage 1 faces all of stage 2's capacitance while it
+amplifies. At ss_cold its output halves slew for most of the 25 ns phase on the
+full-scale step, overshoot by 4 to 5 mV as the common mode comes back, and the residue
+row (0.5 %FS) misses. With the 0.6 um resets XP - XN stood 58 mV apart 4 ns into the
+phase, so part of that load was in series with the resets and the error went into stage
+2's sample instead. The 20 MS/s leg of stage 1's tail bias is now three times its
+always-on leg instead of twice (about 360 uA in place of 270 uA at tt), which raises the
+output halves' current with it. One VCB serves every stage's common-mode reset, and its
+replica takes its current from a tail finger: copied from stage 1 it moved the common
+mode of stages 2 to 6, and copied from stage 2 it left stage 1's common mode off at the
+start of each phase. The replica finger is 5.2 um of stage 1's 6 um, between the two.
 
-=================== ============================ ======================================
-Resets, stage 2     Block run at ss_cold         Runs
-and stages 3 to 6
-=================== ============================ ======================================
-0.6 and 0.5 um      XP - XN 5.3 mV, stage 2      every clean-clone CI run finished
-(shipped)           ends 41 mV short
-2.8 and 2.2 um      0.6 mV, ends 3 mV over       residue stopped at ss_hot (500.5 ns)
-                                                 and in a tt mismatch sample of the
-                                                 clean-clone CI run
-2.0 and 1.6 um      0.7 mV, ends 2 mV over       residue stopped in a tt mismatch
-                                                 sample (1.70 us)
-3.0 and 2.5 um      stopped in the supply ramp
-=================== ============================ ======================================
+All runs below are `signoff sim` with the amplifier extracted, before the breakpoints of
+"Breakpoints over the clock edges"; the dc64_20 figure at ff_hot is 1 LSB plus the
+mean of the code errors, so it moves by a 64th of an LSB whenever the +1 and -1 errors
+change their balance:
 
-With 2.8 and 2.2 um (`signoff sim`, amplifier extracted) the model's SNDR read 48.0,
-48.3, 47.4 and 47.3 dB at tt, ss_cold, ss_hot and ff_hot, the 64 levels at 20 MS/s 0.98,
-0, 0.98 and 1.0 LSB with every mismatch sample within 0.98 LSB, and the near-Nyquist
-transistor sine 49.7, 48.7 and 48.6 dB SINAD at tt, ss_hot and ff_hot. At ss_cold that
-sine stopped in the supply ramp, and with the ramp at 50 ns in place of 40 ns it read
-49.8 dB, where the shipped circuit read 39.7 dB. Every other bench of that clean-clone
-run finished and met its row. With 2.0 and 1.6 um the model read 48.3, 48.1, 47.4 and
-47.1 dB. The fix waits on the NaN, and the sndr row stays in signoff/pending.
+=================================================  =======  =======  =======  =======  =======
+Stages 2 to 6, stage 1's 20 MS/s leg, VCB replica  residue  residue  sndr     sndr     dc64_20
+                                                   ss_cold  ff_hot   ss_cold  ff_hot   ff_hot
+=================================================  =======  =======  =======  =======  =======
+0.6 and 0.5 um resets, 2x, 6 um (f481de1)          0.22     0.32     41.6     47.2     1.0
+2.8 and 2.2 um resets, 2x, 6 um                    0.54     not run  48.3     47.3     1.0
+switch across, 2x, 6 um                            0.54     0.32     not run  not run  not run
+switch across, 3x, 6 um from stage 1               0.16     0.34     48.5     47.6     1.016
+switch across, 3x, 6 um from stage 2               0.16     0.49     48.6     46.8     1.0
+switch across, 2.5x, 6 um from stage 1             0.14     0.33     48.8     47.4     1.016
+switch across, 2.5x, 6 um from stage 2             0.14     0.37     48.7     46.9     1.016
+switch across, 3x in every stage                   0.16     0.38     48.5     47.3     1.016
+switch across, 3x, 5.2 um from stage 1             0.16     0.39     48.5     47.4     1.0
+=================================================  =======  =======  =======  =======  =======
+
+The last line is the design. Its model SNDR read 48.2 and 47.7 dB at tt and ss_hot, and
+its 64 levels 0.98 LSB at tt (0.94 to 0.95 LSB with mismatch). Two of its runs stopped
+with the PSP NaN of "Stops just after the rising clock edge" (the residue bench at tt,
+1.250 us, and dc64_20 at ss_hot, 2.101 us), as the wider resets' runs had, which is what
+the next section mends.
 
 The model had first fitted this error as a static compression of stage 2 (model_lsb 4
 at ss_cold). Since the previous round it has taken each stage's step response from the
@@ -837,25 +854,68 @@ block run's waves (a jump at turn-on, a slope that rises with the remaining erro
 exponential settling), starting from the levels that the next stage forced on the output
 halves in the off phase, and model_lsb reads 1 at every corner.
 
+Breakpoints over the clock edges
+--------------------------------
+
+The circuit of "Summing-node resets of stages 2 to 6" stopped with "timestep too small,
+trouble with node vdd" in the residue bench at tt (1.250 us) and in dc64_20 at ss_hot
+(2.101 us), and the wider resets had stopped the residue bench at ss_hot (500.49 ns),
+each 0.36 to 0.57 ns after a falling clock edge, where P1E or P2E falls and a set of
+comparators fires. In the ss_hot case the last accepted step, 78 ps long, took P1E from
+1.03 V to 0.21 V, and the Newton iterates of the next step grew to about 1e12 V before
+a floating-point trap, set in a debugger, caught the first NaN: a square root of a
+negative number inside a PSP device of stage 2's amplifier (xs2.xamp.xm33), fed with
+those voltages. Newton diverges because PSP, compiled for ngspice's OSDI interface, has no
+voltage limiting. ngspice evaluates such devices at the last iterate and retries a
+failed step from it, so no shorter step recovers. The fault was in the circuit before
+this round (review finding R15); the changes moved the step history onto it.
+
+The bench clock now carries three pulse trains that drive nothing (benches/edges.spice,
+included by the fixture and by flash_th). They put twelve breakpoints from 0.15 to 0.70
+ns after every clock edge, rising and falling. At each one ngspice restarts with
+first-order integration and a step of a tenth of the gap to the next, so no step of that
+window is longer than the gap. The same ends came from trtol 3 in place of 7, at more
+cost:
+
+=======================================  ===========================  ===========================
+Run                                      Without the breakpoints      With them
+=======================================  ===========================  ===========================
+residue, design, tt                      stopped at 1.250 us          62,344 iterations
+residue, design, tt, trtol 3             stopped at 1.250 us          67,343 iterations
+residue, 2.8 um resets, ss_hot           stopped at 500.49 ns         61,712 iterations
+residue, 2.8 um resets, ss_hot, trtol 3  stopped at 500.49 ns         64,486 iterations
+dc64_20, design, tt                      77,062 iterations, 0.98 LSB  94,692 iterations, 0.98 LSB
+dc64_20, design, ss_hot                  stopped at 2.101 us          94,655 iterations, 0.98 LSB
+=======================================  ===========================  ===========================
+
+The residue bench of the design ran 50,858 Newton iterations at ss_hot without the
+breakpoints, so they cost about a fifth more iterations and a third more time points in
+every bench that uses the bench clock. With them the design's model SNDR reads 48.3,
+48.8, 47.8 and 47.2 dB at tt, ss_cold, ss_hot and ff_hot, and its 64 levels 0.98, 0,
+0.98 and 1.0 LSB (0.94 to 0.95 LSB in the three mismatch samples at tt).
+
+This avoids the divergence by smaller steps where it was seen. It does not limit the
+Newton iterates, so a run that diverges elsewhere would still stop the same way.
+
 Open failures
 -------------
 
 These are met and not mended yet. Each one that misses a row stands in signoff/pending
 with its figure.
 
-The 64 levels at 20 MS/s read 1.047 LSB at ss_hot and exactly 1.0 LSB at ff_hot, where
-the pattern of four codes high at the bottom and four low at the top is symmetric. Both
-are the finite-gain pattern of "Amplifier gain at the ends of the range, third round".
-
-The model's SNDR is 41.6 dB at ss_cold and 43.3 dB at ss_hot against 47 (review finding
-R25), from stage 2's sample (see "Summing-node resets of stages 2 to 6").
+The 64 levels at 20 MS/s read exactly 1.0 LSB at ff_hot, the finite-gain pattern of
+"Amplifier gain at the ends of the range, third round", and the model's SNDR 47.2 dB
+there: both meet their rows with no margin.
 
 At ff_hot stages 1 to 4 end the amplify phase 31 to 36 mV under VCM in common mode,
 and the stage comparators' thresholds move with it (review finding R24).
 
-The PSP NaN of "Stops just after the rising clock edge" is avoided, not removed, and it
-now holds back the fix of R25: each of three wider sizes of the stage 2 to 6 resets
-stopped at least one run with it.
+The PSP NaN of "Stops just after the rising clock edge" is avoided by the breakpoints
+of "Breakpoints over the clock edges", not removed: nothing limits the Newton iterates.
+
+The flash's threshold moves by 12.9 mV at ss_cold when stage 6's common mode is moved by
+28 mV or its amplifier stays on through the decision, against 1.9 mV before this round
+and a 15 mV row.
 
 At the cold corners most of amp_ac's operating points still converge only through gmin
 stepping, and whether one converges directly depends on the run's history.

@@ -166,7 +166,7 @@ covering bench or part does not exist yet.
        root returned NaN (design notes, "Stops just after the rising clock edge"). The
        chains now end in drivers sized for their 40 to 85 fF.
      - dc64_5 at every corner; `make sine-corners`
-     - Fixed for the locked corners: every converter run of the clean-clone run finished. The PSP NaN is avoided, not removed: two sampler runs at crossed corners stopped with it, and every wider size of the stage 2 to 6 resets tried for R25 stopped at least one run with it (the residue bench, the sine at ss_cold, the model's block run), which holds that fix back
+     - Avoided, not removed: the fix of R25 moved the step history, and the residue bench at tt and dc64_20 at ss_hot stopped with the same NaN, 0.36 and 0.57 ns after a falling clock edge. Breakpoints from 0.15 to 0.70 ns after every clock edge (benches/edges.spice; design notes, "Breakpoints over the clock edges") keep each step there short, and those runs finish, at about a fifth more Newton iterations. Nothing limits the iterates, so a run that diverges elsewhere would still stop
    * - R16
      - The peak-residue rows read the sine's amplitude, not the redundancy: a comparator
        error up to about 97 mV would not raise the peak.
@@ -310,13 +310,16 @@ the 9 % step leaves 8 to 17 mV for the replica). No limit was eased.
      - The model carries the history of each stage's output. The cause was not
        slewing: stage 2's summing nodes settle, but they stand 5.3 mV apart when its
        sample is taken, through the 0.6 um resets, and the first stage's imbalance comes
-       back as input-pair charge at the output. Wider resets in stages 2 to 6 remove it
-       (design notes, "Summing-node resets of stages 2 to 6").
+       back as input-pair charge at the output. A 1.2 um switch across stage 2's summing
+       nodes (1.0 um in stages 3 to 6) removes it. With all of stage 2 as its load, stage
+       1 then missed the residue row at ss_cold (0.54 %FS), so its 20 MS/s tail current
+       rose by a third and the VCB replica was set between stage 1's needs and those of
+       stages 2 to 6 (design notes, "Summing-node resets of stages 2 to 6").
      - Row sndr (model) at every corner, row model_match (dc64_20.model_lsb)
-     - Open: with 2.8 and 2.2 um resets the model read 47.3 dB or more at every corner
-       and the transistor sine 48.6 dB or more, but the residue bench stopped with the
-       PSP NaN of R15 in the clean-clone CI run, as did 2.0 and 1.6 um in one mismatch
-       sample, so the fix has not landed and the row stands in signoff/pending
+     - Fixed: the model reads 48.3, 48.8, 47.8 and 47.2 dB at tt, ss_cold, ss_hot and
+       ff_hot, the 64 levels 0.98, 0, 0.98 and 1.0 LSB, and the residue error at most
+       0.39 %FS (`signoff sim` runs of the design, the residue before the breakpoints of
+       R15 and the rest with them). The margin at ff_hot is 0.2 dB.
    * - R26
      - The four-times mirror legs raise the bias block's own supply current from 130 to
        186 uA at SPEED high and from 65 to 84 uA at SPEED low (aub_bias alone, tt), so
