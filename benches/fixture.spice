@@ -40,8 +40,6 @@ VSPD speed_src 0 pwl(0 0 {ramp} {speed*vdd})
 RSPD speed_src speed 1k
 .endif
 
-.include edges.spice
-
 RINP vinp_src vinp 25
 RINN vinn_src vinn 25
 

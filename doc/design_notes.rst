@@ -815,12 +815,12 @@ amplifies. At ss_cold its output halves slew for most of the 25 ns phase on the
 full-scale step, overshoot by 4 to 5 mV as the common mode comes back, and the residue
 row (0.5 %FS) misses. With the 0.6 um resets XP - XN stood 58 mV apart 4 ns into the
 phase, so part of that load was in series with the resets and the error went into stage
-2's sample instead. The 20 MS/s leg of stage 1's tail bias is now three times its
+2's sample instead. The 20 MS/s leg of stage 1's tail bias was made three times its
 always-on leg instead of twice (about 360 uA in place of 270 uA at tt), which raises the
 output halves' current with it. One VCB serves every stage's common-mode reset, and its
 replica takes its current from a tail finger: copied from stage 1 it moved the common
 mode of stages 2 to 6, and copied from stage 2 it left stage 1's common mode off at the
-start of each phase. The replica finger is 5.2 um of stage 1's 6 um, between the two.
+start of each phase. A replica finger of 5.2 um of stage 1's 6 um sat between the two.
 
 All runs below are `signoff sim` with the amplifier extracted, before the breakpoints of
 "Breakpoints over the clock edges"; the dc64_20 figure at ff_hot is 1 LSB plus the
@@ -842,11 +842,24 @@ switch across, 3x in every stage                   0.16     0.38     48.5     47
 switch across, 3x, 5.2 um from stage 1             0.16     0.39     48.5     47.4     1.0
 =================================================  =======  =======  =======  =======  =======
 
-The last line is the design. Its model SNDR read 48.2 and 47.7 dB at tt and ss_hot, and
-its 64 levels 0.98 LSB at tt (0.94 to 0.95 LSB with mismatch). Two of its runs stopped
-with the PSP NaN of "Stops just after the rising clock edge" (the residue bench at tt,
-1.250 us, and dc64_20 at ss_hot, 2.101 us), as the wider resets' runs had, which is what
-the next section mends.
+The last line went into commit 0466c31. Its model SNDR read 48.2 and 47.7 dB at tt and
+ss_hot, and its 64 levels 0.98 LSB at tt (0.94 to 0.95 LSB with mismatch). Two of its
+runs stopped with the PSP NaN of "Stops just after the rising clock edge" (the residue
+bench at tt, 1.250 us, and dc64_20 at ss_hot, 2.101 us), as the wider resets' runs had,
+and the breakpoints of the next section let them finish.
+
+The clean-clone CI run of commit 0466c31 (with those breakpoints) finished every run and
+met every row but one: the model's SNDR 48.3, 48.8, 47.8 and 47.2 dB at tt, ss_cold,
+ss_hot and ff_hot, the 64 levels at 20 MS/s 0.98, 0, 0.98 and 1.0 LSB (0.94 to 0.95 LSB
+with mismatch), the residue error 0.16 to 0.40 %FS, the transistor sine 50.1 dB at tt,
+and the power 2.55 and 0.86 mW at tt. The stage-6 common mode from cycle 4 read 16 to
+30 mV against its 10 mV row (startup_cm6) at the four corners, 23 to 29 mV high at tt:
+the replica's VCB now sat lower than stage 6 needs. The flash's largest threshold move
+read 12.9 mV at ss_cold (1.9 mV before), still within its 15 mV. So one VCB cannot
+serve stage 1 at its higher current and stage 6 at its own; stage 1 needs a
+common-mode reset level of its own, from a replica of its own output halves. That was
+not built in this round, and the circuit went back to that of commit f481de1, with the
+benches' clock as it was, so that the shipped runs stay the ones that CI has met.
 
 The model had first fitted this error as a static compression of stage 2 (model_lsb 4
 at ss_cold). Since the previous round it has taken each stage's step response from the
@@ -870,9 +883,9 @@ voltage limiting. ngspice evaluates such devices at the last iterate and retries
 failed step from it, so no shorter step recovers. The fault was in the circuit before
 this round (review finding R15); the changes moved the step history onto it.
 
-The bench clock now carries three pulse trains that drive nothing (benches/edges.spice,
-included by the fixture and by flash_th). They put twelve breakpoints from 0.15 to 0.70
-ns after every clock edge, rising and falling. At each one ngspice restarts with
+In commit 0466c31 the bench clock carried three pulse trains that drive nothing
+(benches/edges.spice, included by the fixture and by flash_th). They put twelve
+breakpoints from 0.15 to 0.70 ns after every clock edge, rising and falling. At each one ngspice restarts with
 first-order integration and a step of a tenth of the gap to the next, so no step of that
 window is longer than the gap. The same ends came from trtol 3 in place of 7, at more
 cost:
@@ -890,7 +903,10 @@ dc64_20, design, ss_hot                  stopped at 2.101 us          94,655 ite
 
 The residue bench of the design ran 50,858 Newton iterations at ss_hot without the
 breakpoints, so they cost about a fifth more iterations and a third more time points in
-every bench that uses the bench clock. With them the design's model SNDR reads 48.3,
+every bench that uses the bench clock. They went back with the circuit of the previous
+section, because with the shipped circuit every run finishes without them and its
+figures stay the ones of the clean-clone runs; they come back with the next change of the
+stages. With them the design's model SNDR reads 48.3,
 48.8, 47.8 and 47.2 dB at tt, ss_cold, ss_hot and ff_hot, and its 64 levels 0.98, 0,
 0.98 and 1.0 LSB (0.94 to 0.95 LSB in the three mismatch samples at tt).
 
@@ -903,19 +919,22 @@ Open failures
 These are met and not mended yet. Each one that misses a row stands in signoff/pending
 with its figure.
 
-The 64 levels at 20 MS/s read exactly 1.0 LSB at ff_hot, the finite-gain pattern of
-"Amplifier gain at the ends of the range, third round", and the model's SNDR 47.2 dB
-there: both meet their rows with no margin.
+The 64 levels at 20 MS/s read 1.047 LSB at ss_hot and exactly 1.0 LSB at ff_hot, where
+the pattern of four codes high at the bottom and four low at the top is symmetric. Both
+are the finite-gain pattern of "Amplifier gain at the ends of the range, third round".
+
+The model's SNDR is 41.6 dB at ss_cold and 43.3 dB at ss_hot against 47 (review finding
+R25), from stage 2's sample (see "Summing-node resets of stages 2 to 6"). Its fix, a
+switch across the summing nodes, also needs more current in stage 1 and, with it, a
+common-mode reset level of stage 1's own.
 
 At ff_hot stages 1 to 4 end the amplify phase 31 to 36 mV under VCM in common mode,
 and the stage comparators' thresholds move with it (review finding R24).
 
-The PSP NaN of "Stops just after the rising clock edge" is avoided by the breakpoints
-of "Breakpoints over the clock edges", not removed: nothing limits the Newton iterates.
-
-The flash's threshold moves by 12.9 mV at ss_cold when stage 6's common mode is moved by
-28 mV or its amplifier stays on through the decision, against 1.9 mV before this round
-and a 15 mV row.
+The PSP NaN of "Stops just after the rising clock edge" is avoided, not removed: every
+run of the shipped circuit finishes, and the breakpoints of "Breakpoints over the clock
+edges" let every run of the circuit of commit 0466c31 finish, but nothing limits the
+Newton iterates.
 
 At the cold corners most of amp_ac's operating points still converge only through gmin
 stepping, and whether one converges directly depends on the run's history.

@@ -112,15 +112,9 @@ XCFP XP CFP cap_cmim w=9.129e-6 l=9.129e-6 m=1
 XCSN XN CSN cap_cmim w=9.129e-6 l=9.129e-6 m=1
 XCFN XN CFN cap_cmim w=9.129e-6 l=9.129e-6 m=1
 
-* Summing-node resets scaled with the capacitors, and a switch across the pair. The
-* plates' tracking current is differential, so the resets alone held XP and XN 5.3 mV
-* apart at ss_cold as the sample was taken; the amplifier's first stage turned that into
-* 0.14 V, and its input pair's charge left the residue 41 mV short. 1.2 um across the pair
-* gives the differential path about five times the resets' conductance, with less gate on
-* SE than widening both resets would take.
+* reset scaled with the capacitors
 XMRP XP SE VCMI VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMRN XN SE VCMI VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMEQ XP SE XN VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 
 * sub-DAC widths scale with Cs
 XDAC VDD VSS A AB HI HIB LO LOB CSP CSN VREFP VREFN VCM aub_stage_dac wp=6u wn=2u
@@ -155,10 +149,9 @@ XCFP XP CFP cap_cmim w=8.165e-6 l=8.165e-6 m=1
 XCSN XN CSN cap_cmim w=8.165e-6 l=8.165e-6 m=1
 XCFN XN CFN cap_cmim w=8.165e-6 l=8.165e-6 m=1
 
-* summing-node resets scaled with the capacitors, and a switch across the pair as in stage 2
+* reset scaled with the capacitors
 XMRP XP SE VCMI VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMRN XN SE VCMI VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMEQ XP SE XN VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 
 * sub-DAC widths scale with Cs, with a floor for the wiring
 XDAC VDD VSS A AB HI HIB LO LOB CSP CSN VREFP VREFN VCM aub_stage_dac wp=5u wn=1.6u
