@@ -659,6 +659,25 @@ signoff/pending. The flash's largest move grew from 1.4 to 8.9 mV at slow transi
 with fast passives and -40 C, still within its 15 mV. The shipped circuit has not run
 at the crossings since this round's bias change.
 
+They ran a fourth time on a circuit of the round after, outside CI and without the
+breakpoints of "Breakpoints over the clock edges": the switch across stage 2's summing
+nodes of "Summing-node resets of stages 2 to 6", stage 1's 20 MS/s leg at three times
+its always-on leg, and the VCB replica on a whole 6 um stage-1 finger (not the 5.2 um of
+commit 0466c31):
+
+============================== ======= ======= ======== ======= ======= ======= ===== =====
+Corner                         gain_db pm_min  gain_end err_pct peak_v  sfdr_db shift sndr
+============================== ======= ======= ======== ======= ======= ======= ===== =====
+ff, 1.08 V, 85 C, bcs          56.1    51.7    50.6     0.46    0.440   62.9    3.96  46.3
+ff, 1.08 V, 27 C, bcs          57.7    53.5    53.5     0.34    0.441   65.4    3.04  47.8
+ss, 1.32 V, 27 C, wcs          61.6    59.8    60.6     0.18    0.442   72.7    2.23  48.7
+ss, 1.08 V, -40 C, bcs         63.3    64.5    60.8     0.15    0.443   69.0    9.10  48.9
+ff, 1.32 V, 85 C, wcs          57.4    52.3    55.7     0.28    0.442   67.7    NaN   48.0
+============================== ======= ======= ======== ======= ======= ======= ===== =====
+
+The SNDR still misses at fast transistors, 1.08 V and 85 C (46.3 dB, 45.4 before), and
+the flash bench stopped with the PSP NaN at 1.32 V and 85 C with slow passives (1.076 us).
+
 Runs that differed between clean clones
 ---------------------------------------
 
@@ -860,6 +879,14 @@ serve stage 1 at its higher current and stage 6 at its own; stage 1 needs a
 common-mode reset level of its own, from a replica of its own output halves. That was
 not built in this round, and the circuit went back to that of commit f481de1, with the
 benches' clock as it was, so that the shipped runs stay the ones that CI has met.
+
+A first cut of that reset level ran outside CI (`signoff sim`, not committed): a copy of
+the bias block's replica inside stage 1, fed from stage 1's tail line, one copy of two
+output halves on 1.25 pF, with the bias block's replica back on a 6 um finger of a stage
+2 to 6 tail line and the breakpoints in place. The stage-6 common mode from cycle 4 read
+1.5 and 3.3 mV at tt and ff_hot, the residue error 0.16 and 0.37 %FS at ss_cold and
+ff_hot, and the model's SNDR 47.3 dB at ff_hot. The model's block run at ss_cold stopped
+with the PSP NaN at 35.6 ns, in the supply ramp, which the breakpoints do not cover.
 
 The model had first fitted this error as a static compression of stage 2 (model_lsb 4
 at ss_cold). Since the previous round it has taken each stage's step response from the

@@ -50,26 +50,26 @@ With mismatch (three fixed seeds at tt) the 64 levels read 0.75, 0.98 and 0.97 L
 
 The correction logic meets its rows: logic_tb reports 0 failures over its sequences, the Icarus reset test 0 unknown outputs, and the stock OpenROAD flow at 40 ns routes it with 0 violations and +0.259 ns (slow) and +0.110 ns (fast) of worst slack with a 5 % derate (the worst is hold at both corners). The routed logic is 190 cells and 4,623 um2 without fillers, and the flow's report gives 124 uW at its slow corner and 188 uW at its fast one with its default switching activity, apart from the analog power above. Of the four planted faults, three are caught: the layout fault of aub_amp1 (LVS), stage 1's feedback capacitor at the wrong size (residue) and one stage's alignment one cycle short (logic_tb). The fourth, stage 2's feedback capacitor at 100 fF, takes the model's SNDR to 29.8 dB at tt in a patched copy, but the sign-off cannot count it while the sndr row misses at ss_cold and ss_hot without it.
 
-The 64 levels at ss_hot read four codes one high near stage-2 thresholds (ideal codes 45, 109, 173 and 215) and the top level one low: the finite-gain pattern of a 1.5-bit pipe, with the amplifier's gain 54.8 dB at +-0.49 V there (design notes, "Amplifier gain at the ends of the range, third round"). The model's SNDR misses at the slow corners because of stage 2's sample (review finding R25). Its summing nodes stand 5.3 mV apart at ss_cold when the sample is taken, through the 0.6 um resets, and the charge that amp2's input pair gives back as its first stage returns to balance leaves the residue up to 41 mV short, which the 64-level ramp does not show and a near-Nyquist sine does. A transistor sine at ss_cold read 39.7 dB. Wider resets in stages 2 to 6 remove the error (with 2.8 and 2.2 um the model read 47.3 to 48.3 dB at the four corners, the 64 levels 0 to 1.0 LSB and the transistor sine 48.6 to 49.8 dB, `signoff sim`), but the residue bench then stopped with the PSP NaN of review finding R15 in a clean-clone run of `.ci/run`, so they have not landed (design notes, "Summing-node resets of stages 2 to 6").
+The 64 levels at ss_hot read four codes one high near stage-2 thresholds (ideal codes 45, 109, 173 and 215) and the top level one low: the finite-gain pattern of a 1.5-bit pipe, with the amplifier's gain 54.8 dB at +-0.49 V there (design notes, "Amplifier gain at the ends of the range, third round"). The model's SNDR misses at the slow corners because of stage 2's sample (review finding R25). Its summing nodes stand 5.3 mV apart at ss_cold when the sample is taken, through the 0.6 um resets, and the charge that amp2's input pair gives back as its first stage returns to balance leaves the residue up to 41 mV short, which the 64-level ramp does not show and a near-Nyquist sine does. A transistor sine at ss_cold read 39.7 dB. Wider resets, or a switch across stage 2's summing nodes, remove that error, but stage 1 then faces all of stage 2's capacitance and misses the residue row at ss_cold (0.54 %FS): the weak resets had moved part of stage 1's error into stage 2's sample. With the switch, a third more 20 MS/s tail current in stage 1 and the VCB replica set between stage 1's needs and those of the later stages, a clean-clone run of `.ci/run` (commit 0466c31) met the model's SNDR (47.2 to 48.8 dB), the 64 levels (0 to 1.0 LSB at the corners, 0.94 to 0.95 LSB with mismatch), the residue (0.16 to 0.40 %FS) and every other row but one: the stage-6 common mode from cycle 4 read 16 to 30 mV against its 10 mV, because the one VCB then sat too low for stage 6. That circuit needed breakpoints over the clock edges to keep ngspice out of the PSP NaN of review finding R15. It went back, and stage 1 needs a common-mode reset level of its own before the fix can land (design notes, "Summing-node resets of stages 2 to 6" and "Breakpoints over the clock edges").
 
-The crossings of the specification's ranges (fast transistors at 1.08 V and 85 C and at 27 C, slow ones at 1.32 V and 27 C, and each with the passives of the other extreme) ran once outside CI on the circuit with those wider resets: amp_ac, residue, sh_sfdr and flash_th met every row there, and the model's SNDR read 45.4 dB at fast transistors, 1.08 V and 85 C, and 46.8 dB at 1.32 V and 85 C with slow passives, set by stage 1's step response (design notes, "Crossed corners"). Both stand in signoff/pending.
+The crossings of the specification's ranges (fast transistors at 1.08 V and 85 C and at 27 C, slow ones at 1.32 V and 27 C, and each with the passives of the other extreme) ran once outside CI on the circuit with 2.8 and 2.2 um resets, which did not land: amp_ac, residue, sh_sfdr and flash_th met every row there, and the model's SNDR read 45.4 dB at fast transistors, 1.08 V and 85 C, and 46.8 dB at 1.32 V and 85 C with slow passives, set by stage 1's step response (design notes, "Crossed corners"). On a circuit of this round (the switch across stage 2's summing nodes and the extra stage-1 current, with the VCB replica on a whole stage-1 finger) and without the breakpoints, amp_ac, residue and sh_sfdr met every row at the crossings, the model read 46.3 dB at fast transistors, 1.08 V and 85 C, and flash_th stopped with the PSP NaN at 1.32 V and 85 C with slow passives. The crossings stand in signoff/pending.
 
 The input common mode may sit anywhere within 50 mV of VCM: sh_sfdr with the input common mode at VCM - 50 mV and at VCM + 50 mV and the peaks 2 LSB beyond the full scale read 64.7 dB or more at the four corners in the previous round (`make sh-range`, run one by one with `signoff sim`). It was not run again on this round's bias, and `make dc64-cm` and `make sine-corners` were not run on the present circuit.
 
 The amplifier's own configuration, signoff/aub_amp1.toml, passes on the drawn cell (DRC clean, LVS matched, the planted layout fault caught). Its layout did not change in this round.
 
-CPU seconds and Newton iterations of each whole-converter run in the clean-clone run. Up to 17 runs shared the eight cores, so the seconds are about twice those of a run alone (a 64-level run at 20 MS/s took 790 to 1,100 CPU seconds alone this round); the iteration counts do not depend on the load. The 64-level runs at 20 MS/s add 234 to 264 CPU seconds of the model's block runs.
+CPU seconds and Newton iterations of each whole-converter run in the last clean-clone run (commit c42b202). The sign-off ran its benches side by side on the eight cores, and two more runs of the project shared the machine at the lowest priority, so the seconds depend on the load; the iteration counts do not, and they equal those of the clean-clone runs of commits 206f59d, 5f9a0ed and f481de1. The 64-level runs at 20 MS/s add 74 to 100 CPU seconds of the model's block runs.
 
 | Run | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| dc64_20 | 1,659 s, 76,487 | 1,713 s, 79,589 | 1,697 s, 77,421 | 1,778 s, 81,151 |
-| dc64_5 | 1,747 s, 85,482 | 1,734 s, 88,300 | 1,686 s, 85,561 | 1,722 s, 89,132 |
-| dc64_25 | 910 s, 72,851 |  |  |  |
-| sine | 928 s, 76,626 |  |  |  |
-| startup (two runs) | 592 s, 41,131 | 556 s, 41,928 | 515 s, 41,261 | 498 s, 43,675 |
-| speed_toggle |  | 413 s, 40,997 |  | 436 s, 42,123 |
+| dc64_20 | 545 s, 76,487 | 537 s, 79,589 | 540 s, 77,421 | 589 s, 81,151 |
+| dc64_5 | 602 s, 85,482 | 623 s, 88,300 | 612 s, 85,561 | 627 s, 89,132 |
+| dc64_25 | 521 s, 72,851 |  |  |  |
+| sine | 545 s, 76,626 |  |  |  |
+| startup (two runs) | 299 s, 41,131 | 289 s, 41,928 | 290 s, 41,261 | 310 s, 43,675 |
+| speed_toggle |  | 278 s, 40,997 |  | 281 s, 42,123 |
 
-The whole clean-clone run of `.ci/run` took 70.5 minutes on eight cores (4,233 s), and its processes used 345 CPU minutes, against the 200 CPU minutes that CI aims at (listed as cost in signoff/pending). It ended SIGNOFF PASS for aub_amp1 and SIGNOFF FAIL for aubpipe on its pending list alone: eight rows listed as pending (the logic's four, model_match, amp_pm_mismatch and speed_toggle) had been met, and the planted model fault could not be counted, because the sndr row it is aimed at already misses at ss_cold and ss_hot. Only signoff/pending and the documents changed after that run: the list now holds dc64_20, sndr, the model fault, the cost and the crossed corners. A second clean-clone run, of commit 206f59d (this list and the documents), ended SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe, with `.ci/run` exiting 0 after 49.0 minutes and 330 CPU minutes, and every figure equal to the first run's to the printed digit: the runs of one build are now identical from one clean clone to the next (design notes, "Runs that differed between clean clones"). A third clean-clone run, of commit 5f9a0ed (the documents and the decision constraints of aub_correct), exited 0 after 76.2 minutes and 498 CPU minutes (user and system time of `.ci/run`), with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe. Its figures and the Newton iterations of every whole-converter run equal those above, and its 64-level runs at 20 MS/s took 1,011 to 1,083 CPU seconds. A clean-clone run of commit aada24b, with wider summing-node resets in stages 2 to 6, ended SIGNOFF FAIL for aubpipe after 117 minutes with other runs sharing the machine: the residue bench stopped with the PSP NaN at ss_hot and in one mismatch sample, although the sndr and dc64_20 rows were met, and the resets went back (design notes, "Summing-node resets of stages 2 to 6"). The last clean-clone run, of commit f481de1 (the circuit of 5f9a0ed, with the documents of this round), exited 0 after 77.0 minutes and 511 CPU minutes, with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe, every figure and Newton iteration count equal to those above, and 64-level runs at 20 MS/s of 1,159 to 1,349 CPU seconds.
+The whole clean-clone run of `.ci/run` took 70.5 minutes on eight cores (4,233 s), and its processes used 345 CPU minutes, against the 200 CPU minutes that CI aims at (listed as cost in signoff/pending). It ended SIGNOFF PASS for aub_amp1 and SIGNOFF FAIL for aubpipe on its pending list alone: eight rows listed as pending (the logic's four, model_match, amp_pm_mismatch and speed_toggle) had been met, and the planted model fault could not be counted, because the sndr row it is aimed at already misses at ss_cold and ss_hot. Only signoff/pending and the documents changed after that run: the list now holds dc64_20, sndr, the model fault, the cost and the crossed corners. A second clean-clone run, of commit 206f59d (this list and the documents), ended SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe, with `.ci/run` exiting 0 after 49.0 minutes and 330 CPU minutes, and every figure equal to the first run's to the printed digit: the runs of one build are now identical from one clean clone to the next (design notes, "Runs that differed between clean clones"). A third clean-clone run, of commit 5f9a0ed (the documents and the decision constraints of aub_correct), exited 0 after 76.2 minutes and 498 CPU minutes (user and system time of `.ci/run`), with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe. Its figures and the Newton iterations of every whole-converter run equal those above, and its 64-level runs at 20 MS/s took 1,011 to 1,083 CPU seconds. A clean-clone run of commit aada24b, with wider summing-node resets in stages 2 to 6, ended SIGNOFF FAIL for aubpipe after 117 minutes with other runs sharing the machine: the residue bench stopped with the PSP NaN at ss_hot and in one mismatch sample, although the sndr and dc64_20 rows were met, and the resets went back (design notes, "Summing-node resets of stages 2 to 6"). The last clean-clone run, of commit f481de1 (the circuit of 5f9a0ed, with the documents of this round), exited 0 after 77.0 minutes and 511 CPU minutes, with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe, every figure and Newton iteration count equal to those above, and 64-level runs at 20 MS/s of 1,159 to 1,349 CPU seconds. A clean-clone run of commit 0466c31 (the switch across the summing nodes, a third more stage-1 current and breakpoints over the clock edges) finished every run of its spec check with 29 of 30 items met, all but startup_cm6 (design notes, "Summing-node resets of stages 2 to 6"); it was stopped during its fault runs, since its verdict could only be SIGNOFF FAIL, and the circuit went back. The last clean-clone run, of commit c42b202 (the circuit and benches of f481de1, with the documents of this round), exited 0 after 33.6 minutes and 228 CPU minutes (user and system time of `.ci/run`), with two more runs of the project sharing the machine at the lowest priority, SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe (28 of 30 spec items, 2 of 3 faults), and every figure and Newton iteration count equal to those above.
 
 ## Use
 
