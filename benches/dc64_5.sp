@@ -4,11 +4,7 @@
 .include converter.spice
 .include ../tests/cases/dc64_5_input.spice
 
-* The largest step is period/100, but the supply ramp needs 0.5 ns steps: PSP returned
-* NaN in the ramp at ss_cold with 2 ns. This pulse train sets a breakpoint every 0.25 ns
-* until the ramp ends and drives nothing but its own resistor.
-VSTEP step 0 pulse(0 1 0 10p 10p 0.24n 0.5n {ramp/0.5n})
-RSTEP step 0 1k
+* The largest step is period/100; the fixture's breakpoints cover the supply ramp.
 
 .control
 save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(valid) v(power)

@@ -40,6 +40,14 @@ VSPD speed_src 0 pwl(0 0 {ramp} {speed*vdd})
 RSPD speed_src speed 1k
 .endif
 
+.include edges.spice
+
+* PSP returned NaN in the supply ramp at ss_cold with 2 ns steps (dc64_5) and in a model
+* block run with 0.5 ns steps. This pulse train sets a breakpoint every 0.25 ns until the
+* ramp ends and drives nothing but its own resistor.
+VRAMPBRK rampbrk 0 pulse(0 1 0 10p 10p 0.24n 0.5n {ramp/0.5n})
+RRAMPBRK rampbrk 0 1k
+
 RINP vinp_src vinp 25
 RINN vinn_src vinn 25
 

@@ -41,6 +41,7 @@ BSHIFT moved 0 v=v(cond) > 2.5 ? -shift : (v(cond) > 1.5 ? shift : 0)
 VCLK clk_src 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 RCLK clk_src clk 50
 VCLD late_src 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p+hold} {period})
+.include edges.spice
 BSCK stage_src 0 v=v(held) > 0.5 ? v(late_src) : v(clk_src)
 RSCK stage_src sclk 50
 

@@ -23,7 +23,7 @@ XCLK vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb aub_clkgen
 XBIAS vdd 0 ibias speed ib1 ib2 ib3 vcb vcmi aub_bias
 XLAD vrefp vrefn t1 t2 t3 t4 t5 t6 t7 aub_ladder
 
-XS1 vdd 0 p1 p1b p1e p1eb p2 p2b vinp vinn vrefp vrefn vcm t5 t3 vcmi vcb ib1
+XS1 vdd 0 p1 p1b p1e p1eb p2 p2b vinp vinn vrefp vrefn vcm t5 t3 vcmi ib1
 + o1fp o1fn o1sp o1sn hi lo aub_stage_s1
 
 * stage 2 loads stage 1, and the flash's termination keeps stage 2's CMFB referenced

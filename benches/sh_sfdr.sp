@@ -19,7 +19,7 @@ XBIAS vdd 0 ibias speed ib1 ib2 ib3 vcb vcmi aub_bias
 XLAD vrefp vrefn t1 t2 t3 t4 t5 t6 t7 aub_ladder
 
 * the whole stage 1: samplers, comparators behind their input RC, amp1 on the summing nodes
-XS1 vdd 0 p1 p1b p1e p1eb p2 p2b vinp vinn vrefp vrefn vcm t5 t3 vcmi vcb ib1
+XS1 vdd 0 p1 p1b p1e p1eb p2 p2b vinp vinn vrefp vrefn vcm t5 t3 vcmi ib1
 + o1fp o1fn o1sp o1sn hi lo aub_stage_s1
 
 * The flash and its termination stand in for stage 2, as they do for a stage 7, so amp1

@@ -54,7 +54,7 @@ XLAD vrefp vrefn t1 t2 t3 t4 t5 t6 t7 aub_ladder
 .ic v(xlad.xc5.1)=0.3125 v(xlad.xc6.1)=0.375 v(xlad.xc7.1)=0.4375
 .ic v(t1)=0.0625 v(t2)=0.125 v(t3)=0.1875 v(t4)=0.25 v(t5)=0.3125 v(t6)=0.375 v(t7)=0.4375
 
-XS1 vdd 0 p1 p1b p1e p1eb p2 p2b vinp vinn vrefp vrefn vcm t5 t3 vcmi vcb ib1
+XS1 vdd 0 p1 p1b p1e p1eb p2 p2b vinp vinn vrefp vrefn vcm t5 t3 vcmi ib1
 + o1fp o1fn o1sp o1sn h1 l1 aub_stage_s1
 XS2 vdd 0 p2e p2eb p1 p1b o1sp o1sn o1fp o1fn vrefp vrefn vcm t5 t3 vcmi vcb ib2
 + o2fp o2fn o2sp o2sn h2 l2 aub_stage_s2
@@ -127,7 +127,7 @@ RINP vinp_src vinp 25
 RINN vinn_src vinn 25
 
 * Sampler tracking: stage 1 in its sampling phase, the boosted gates held at VDD above the input
-XSS vdd 0 on off on off off on vinp vinn vrefp vrefn vcm t5 t3 vcmi vcb ib1
+XSS vdd 0 on off on off off on vinp vinn vrefp vrefn vcm t5 t3 vcmi ib1
 + sfp sfn ssp ssn shi slo aub_stage_s1
 RBSP xss.xssp.top gbias 1G noisy=0
 RBSN xss.xssn.top gbias 1G noisy=0
@@ -136,7 +136,7 @@ RBFN xss.xsfn.top gbias 1G noisy=0
 BSAMPLED sampled 0 v=0.5*(v(xss.csp) + v(xss.cfp) - v(xss.csn) - v(xss.cfn)) - v(xss.xp) + v(xss.xn)
 
 * Stage 1 amplifying with d = +1 (its latches held by nodeset), stage 2 sampling on its outputs
-XA1 vdd 0 off on off off on off vinp vinn vrefp vrefn vcm t5 t3 vcmi vcb ib1
+XA1 vdd 0 off on off off on off vinp vinn vrefp vrefn vcm t5 t3 vcmi ib1
 + a1fp a1fn a1sp a1sn a1hi a1lo aub_stage_s1
 XL2 vdd 0 on off off on a1sp a1sn a1fp a1fn vrefp vrefn vcm t5 t3 vcmi vcb ib2
 + l2fp l2fn l2sp l2sn l2hi l2lo aub_stage_s2

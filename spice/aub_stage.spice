@@ -46,7 +46,7 @@ CWRN RN VSS 3f
 * The comparators see VIN through an RC matched to the sampler's tracking, so both
 * take the same delayed copy of a fast input.
 .subckt aub_stage_s1 VDD VSS S SB SE SEB A AB VINP VINN VREFP VREFN VCM TH TL
-+ VCMI VCB IB OFP OFN OSP OSN HI LO
++ VCMI IB OFP OFN OSP OSN HI LO
 XSSP VDD VSS S SB VINP CSP aub_bsw
 XSSN VDD VSS S SB VINN CSN aub_bsw
 XSFP VDD VSS S SB VINP CFP aub_bsw
@@ -87,7 +87,21 @@ XFN VDD VSS A AB OFN CFN aub_fsw
 * whose current changed mid-phase ended it up to 190 mV low in common mode.
 XHN IB AB IBH VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XHP IB A IBH VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XAMP VDD VSS XN XP OFP OFN OSP OSN A AB VCB IBH CMF CMF aub_amp1
+* Common-mode reset level of stage 1's own (VCB1): a copy of aub_bias's VCB replica, fed
+* from this stage's tail bias line. Stage 1 runs a third more current than stages 2 to 6
+* at 20 MS/s, and one VCB set for both left stage 6's common mode 16 to 30 mV high or
+* stage 1's SNDR at ff_hot under 47 dB. One copy of two output halves on 1.25 pF keeps the
+* time constant of the bias block's four copies on 5 pF.
+XMVA VA IB VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1 m=1
+XMVL VA VA VSS VSS sg13_lv_nmos w=3.6u l=0.6u ng=2 m=1
+XMVPS RX VSS VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=4 m=1
+XMVPA RW VCB1 RX VDD sg13_lv_pmos w=1.8u l=0.25u ng=4 m=1
+XMVPB VCB1 VCB1 RW VDD sg13_lv_pmos w=10.8u l=0.25u ng=12 m=1
+XMVN VCB1 VA RY VSS sg13_lv_nmos w=16u l=0.5u ng=8 m=1
+XMVB RY VA RZ VSS sg13_lv_nmos w=3.2u l=0.5u ng=8 m=1
+XMVNS RZ VDD VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XCB1 VCB1 VSS cap_cmim w=29u l=29u m=1
+XAMP VDD VSS XN XP OFP OFN OSP OSN A AB VCB1 IBH CMF CMF aub_amp1
 
 * wiring estimates
 CWSP CSP VSS 10f
@@ -112,9 +126,15 @@ XCFP XP CFP cap_cmim w=9.129e-6 l=9.129e-6 m=1
 XCSN XN CSN cap_cmim w=9.129e-6 l=9.129e-6 m=1
 XCFN XN CFN cap_cmim w=9.129e-6 l=9.129e-6 m=1
 
-* reset scaled with the capacitors
+* Summing-node resets scaled with the capacitors, and a switch across the pair. The
+* plates' tracking current is differential, so the resets alone held XP and XN 5.3 mV
+* apart at ss_cold as the sample was taken; the amplifier's first stage turned that into
+* 0.14 V, and its input pair's charge left the residue 41 mV short. 1.2 um across the pair
+* gives the differential path about five times the resets' conductance, with less gate on
+* SE than widening both resets would take.
 XMRP XP SE VCMI VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMRN XN SE VCMI VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMEQ XP SE XN VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 
 * sub-DAC widths scale with Cs
 XDAC VDD VSS A AB HI HIB LO LOB CSP CSN VREFP VREFN VCM aub_stage_dac wp=6u wn=2u
@@ -149,9 +169,10 @@ XCFP XP CFP cap_cmim w=8.165e-6 l=8.165e-6 m=1
 XCSN XN CSN cap_cmim w=8.165e-6 l=8.165e-6 m=1
 XCFN XN CFN cap_cmim w=8.165e-6 l=8.165e-6 m=1
 
-* reset scaled with the capacitors
+* summing-node resets scaled with the capacitors, and a switch across the pair as in stage 2
 XMRP XP SE VCMI VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMRN XN SE VCMI VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMEQ XP SE XN VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 
 * sub-DAC widths scale with Cs, with a floor for the wiring
 XDAC VDD VSS A AB HI HIB LO LOB CSP CSN VREFP VREFN VCM aub_stage_dac wp=5u wn=1.6u

@@ -11,7 +11,7 @@ XBIAS VDD VSS IBIAS SPEED IB1 IB2 IB3 VCB VCMI aub_bias
 XLAD VREFP VREFN T1 T2 T3 T4 T5 T6 T7 aub_ladder
 
 * odd stages sample in P1, even stages in P2
-XS1 VDD VSS P1 P1B P1E P1EB P2 P2B VINP VINN VREFP VREFN VCM T5 T3 VCMI VCB IB1
+XS1 VDD VSS P1 P1B P1E P1EB P2 P2B VINP VINN VREFP VREFN VCM T5 T3 VCMI IB1
 + O1FP O1FN O1SP O1SN D1 D0 aub_stage_s1
 XS2 VDD VSS P2E P2EB P1 P1B O1SP O1SN O1FP O1FN VREFP VREFN VCM T5 T3 VCMI VCB IB2
 + O2FP O2FN O2SP O2SN D3 D2 aub_stage_s2

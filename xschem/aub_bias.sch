@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 -300 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 60 -270 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 60 -300 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {takes the 10 uA bench current} -20 -250 0 0 0.2 0.2 {}
-T {Tail bias IB1, a third always on} 400 -420 0 0 0.3 0.3 {}
+T {Tail bias IB1, a quarter always on} 400 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MP1
 l=0.5u
 w=0.75u
@@ -55,19 +55,19 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=MB1
 l=1u
 w=0.9u
 ng=1
-m=4
+m=6
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 1 {name=l21 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 580 -150 0 0 {name=l22 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 620 -120 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 -150 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {switched leg, twice the other: 20 MS/s runs three times the 5 MS/s current} 540 -100 0 0 0.2 0.2 {}
+T {switched leg, three times the other: at 20 MS/s stage 1 runs four times its 5 MS/s current, so that it finishes the full-scale step at ss_cold with all of stage 2 as its load} 540 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MS1
 l=0.13u
 w=2u
 ng=1
-m=4
+m=6
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l25 sig_type=std_logic lab=IB1}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 1420 0 0 0 {name=l66 sig_type=std_logic lab=SPEED}
 C {lab_pin.sym} 1460 30 0 1 {name=l67 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 1460 0 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {off at SPEED low. On the drain side, the leg holds S at VSS and its gate charge stays put, so IBIAS takes no kick} 1380 50 0 0 0.2 0.2 {}
-T {VA: one tail finger into one diode load, as AP at balance} 0 260 0 0 0.3 0.3 {}
+T {VA: one tail finger of stages 2 to 6 into one diode load, as AP at balance (stage 1 has its own replica)} 0 260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 380 0 0 {name=MRA
 l=0.5u
 w=6u
@@ -184,7 +184,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 60 350 0 1 {name=l73 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 380 0 0 {name=l74 sig_type=std_logic lab=IB1}
+C {lab_pin.sym} 20 380 0 0 {name=l74 sig_type=std_logic lab=IB2}
 C {lab_pin.sym} 60 410 0 1 {name=l75 sig_type=std_logic lab=VA}
 C {lab_pin.sym} 60 380 0 1 {name=l76 sig_type=std_logic lab=VDD}
 T {one amplifier tail finger, 22 uA at tt} -20 430 0 0 0.2 0.2 {}
