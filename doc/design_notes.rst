@@ -876,17 +876,26 @@ and the power 2.55 and 0.86 mW at tt. The stage-6 common mode from cycle 4 read 
 the replica's VCB now sat lower than stage 6 needs. The flash's largest threshold move
 read 12.9 mV at ss_cold (1.9 mV before), still within its 15 mV. So one VCB cannot
 serve stage 1 at its higher current and stage 6 at its own; stage 1 needs a
-common-mode reset level of its own, from a replica of its own output halves. That was
-not built in this round, and the circuit went back to that of commit f481de1, with the
-benches' clock as it was, so that the shipped runs stay the ones that CI has met.
+common-mode reset level of its own, from a replica of its own output halves. The
+circuit went back to that of commit f481de1 for one clean-clone run (commit c42b202),
+and came back with that level.
 
-A first cut of that reset level ran outside CI (`signoff sim`, not committed): a copy of
-the bias block's replica inside stage 1, fed from stage 1's tail line, one copy of two
-output halves on 1.25 pF, with the bias block's replica back on a 6 um finger of a stage
-2 to 6 tail line and the breakpoints in place. The stage-6 common mode from cycle 4 read
+Stage 1 now has it (VCB1 in aub_stage_s1, which no longer takes VCB): a copy of the bias
+block's replica inside the stage, fed from stage 1's own tail line, one copy of two
+output halves on 1.25 pF, the time constant of the bias block's four copies on 5 pF.
+The bias block's replica is back on a 6 um finger of stage 2's tail line, so VCB is
+again the level of stages 2 to 6. A first `signoff sim` run read the stage-6 common mode
 1.5 and 3.3 mV at tt and ff_hot, the residue error 0.16 and 0.37 %FS at ss_cold and
-ff_hot, and the model's SNDR 47.3 dB at ff_hot. The model's block run at ss_cold stopped
-with the PSP NaN at 35.6 ns, in the supply ramp, which the breakpoints do not cover.
+ff_hot, and the model's SNDR 47.3 dB at ff_hot, but the model's block run at ss_cold
+stopped with the PSP NaN at 35.6 ns, in the supply ramp, which the breakpoints over the
+clock edges do not cover (next section). With breakpoints through the ramp as well, the
+clean-clone CI run of commit 3b30cf8 read the model's SNDR 47.8, 48.8, 47.7 and 47.3 dB
+at tt, ss_cold, ss_hot and ff_hot, the 64 levels at 20 MS/s 0.98, 0, 0.98 and 1.0 LSB,
+the residue error 0.16 to 0.37 %FS, the stage-6 common mode 1.5 to 6.6 mV, the SPEED
+toggle 1 and 4 cycles at ss_cold and ff_hot (1 and 1 before: VCB1 has no kick from
+SPEED), the flash's largest move 13.0 mV at ss_cold, and the power 2.59 mW at 20 MS/s
+at tt. With mismatch the 64 levels read 1.016, 0.72 and 0.70 LSB in the three
+samples at tt, so the first misses its row by a 64th of an LSB.
 
 The model had first fitted this error as a static compression of stage 2 (model_lsb 4
 at ss_cold). Since the previous round it has taken each stage's step response from the
@@ -910,9 +919,9 @@ voltage limiting. ngspice evaluates such devices at the last iterate and retries
 failed step from it, so no shorter step recovers. The fault was in the circuit before
 this round (review finding R15); the changes moved the step history onto it.
 
-In commit 0466c31 the bench clock carried three pulse trains that drive nothing
-(benches/edges.spice, included by the fixture and by flash_th). They put twelve
-breakpoints from 0.15 to 0.70 ns after every clock edge, rising and falling. At each one ngspice restarts with
+The bench clock carries three pulse trains that drive nothing (benches/edges.spice,
+included by the fixture and by flash_th). They put twelve breakpoints from 0.15 to 0.70
+ns after every clock edge, rising and falling. At each one ngspice restarts with
 first-order integration and a step of a tenth of the gap to the next, so no step of that
 window is longer than the gap. The same ends came from trtol 3 in place of 7, at more
 cost:
@@ -930,12 +939,13 @@ dc64_20, design, ss_hot                  stopped at 2.101 us          94,655 ite
 
 The residue bench of the design ran 50,858 Newton iterations at ss_hot without the
 breakpoints, so they cost about a fifth more iterations and a third more time points in
-every bench that uses the bench clock. They went back with the circuit of the previous
-section, because with the shipped circuit every run finishes without them and its
-figures stay the ones of the clean-clone runs; they come back with the next change of the
-stages. With them the design's model SNDR reads 48.3,
-48.8, 47.8 and 47.2 dB at tt, ss_cold, ss_hot and ff_hot, and its 64 levels 0.98, 0,
-0.98 and 1.0 LSB (0.94 to 0.95 LSB in the three mismatch samples at tt).
+every bench that uses the bench clock. With them the circuit of commit 0466c31 read
+the model's SNDR 48.3, 48.8, 47.8 and 47.2 dB at tt, ss_cold, ss_hot and ff_hot, and its
+64 levels 0.98, 0, 0.98 and 1.0 LSB (0.94 to 0.95 LSB in the three mismatch samples at
+tt). They went back for the run of commit c42b202 and came back with stage 1's reset
+level. The fixture also sets a breakpoint every 0.25 ns through the 40 ns supply ramp,
+as dc64_5 alone did before, because the model's block run at ss_cold stopped in the
+ramp with 0.5 ns steps.
 
 This avoids the divergence by smaller steps where it was seen. It does not limit the
 Newton iterates, so a run that diverges elsewhere would still stop the same way.
@@ -946,22 +956,16 @@ Open failures
 These are met and not mended yet. Each one that misses a row stands in signoff/pending
 with its figure.
 
-The 64 levels at 20 MS/s read 1.047 LSB at ss_hot and exactly 1.0 LSB at ff_hot, where
-the pattern of four codes high at the bottom and four low at the top is symmetric. Both
-are the finite-gain pattern of "Amplifier gain at the ends of the range, third round".
-
-The model's SNDR is 41.6 dB at ss_cold and 43.3 dB at ss_hot against 47 (review finding
-R25), from stage 2's sample (see "Summing-node resets of stages 2 to 6"). Its fix, a
-switch across the summing nodes, also needs more current in stage 1 and, with it, a
-common-mode reset level of stage 1's own.
+The 64 levels at 20 MS/s read 1.016 LSB in the first of the three mismatch samples at tt,
+single-code errors with the removed offset a 64th of an LSB. The model's SNDR (47.3 dB), the 64
+levels (1.0 LSB) and the SPEED toggle (4 cycles) meet their rows at ff_hot with no
+margin, and the flash's threshold moves by 13.0 mV at ss_cold against 15.
 
 At ff_hot stages 1 to 4 end the amplify phase 31 to 36 mV under VCM in common mode,
 and the stage comparators' thresholds move with it (review finding R24).
 
-The PSP NaN of "Stops just after the rising clock edge" is avoided, not removed: every
-run of the shipped circuit finishes, and the breakpoints of "Breakpoints over the clock
-edges" let every run of the circuit of commit 0466c31 finish, but nothing limits the
-Newton iterates.
+The PSP NaN of "Stops just after the rising clock edge" is avoided by the breakpoints
+of "Breakpoints over the clock edges", not removed: nothing limits the Newton iterates.
 
 At the cold corners most of amp_ac's operating points still converge only through gmin
 stepping, and whether one converges directly depends on the run's history.

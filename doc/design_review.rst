@@ -166,7 +166,7 @@ covering bench or part does not exist yet.
        root returned NaN (design notes, "Stops just after the rising clock edge"). The
        chains now end in drivers sized for their 40 to 85 fF.
      - dc64_5 at every corner; `make sine-corners`
-     - Avoided, not removed: every run of the shipped circuit finishes. The attempted fix of R25 (commit 0466c31) moved the step history, and the residue bench at tt and dc64_20 at ss_hot then stopped with the same NaN, 0.36 and 0.57 ns after a falling clock edge. Breakpoints from 0.15 to 0.70 ns after every clock edge (design notes, "Breakpoints over the clock edges") kept each step there short, and every run of that commit's clean-clone CI run finished, at about a fifth more Newton iterations; they went back with that circuit. Nothing limits the iterates
+     - Avoided, not removed: the fix of R25 moved the step history, and the residue bench at tt and dc64_20 at ss_hot stopped with the same NaN, 0.36 and 0.57 ns after a falling clock edge, and a model block run at ss_cold in the supply ramp. Breakpoints from 0.15 to 0.70 ns after every clock edge and every 0.25 ns through the supply ramp (design notes, "Breakpoints over the clock edges") keep each step there short, at about a fifth more Newton iterations, and every run of the clean-clone CI run finishes. Nothing limits the iterates
    * - R16
      - The peak-residue rows read the sine's amplitude, not the redundancy: a comparator
        error up to about 97 mV would not raise the peak.
@@ -313,14 +313,16 @@ the 9 % step leaves 8 to 17 mV for the replica). No limit was eased.
        back as input-pair charge at the output. A 1.2 um switch across stage 2's summing
        nodes (1.0 um in stages 3 to 6) removes it. With all of stage 2 as its load, stage
        1 then misses the residue row at ss_cold (0.54 %FS), so its 20 MS/s tail current
-       must rise by a third, and stage 1 then needs a common-mode reset level of its own
-       (design notes, "Summing-node resets of stages 2 to 6").
+       rose by a third, and its common-mode feedback is reset to a level of its own
+       (VCB1, a replica of its output halves inside the stage), since one VCB for every
+       stage left stage 6's common mode 16 to 30 mV high (design notes, "Summing-node
+       resets of stages 2 to 6").
      - Row sndr (model) at every corner, row model_match (dc64_20.model_lsb)
-     - Open: with the switch, stage 1's current and the shared VCB replica between the
-       two needs, the clean-clone CI run of commit 0466c31 met the model's SNDR (47.2 to
-       48.8 dB), dc64_20 and every other row but startup_cm6 (16 to 30 mV against 10),
-       because the one VCB then sat too low for stage 6. The circuit went back, and the
-       row stands in signoff/pending until stage 1 has its own reset level
+     - Fixed for the locked corners: the clean-clone CI run of commit 3b30cf8 reads the
+       model's SNDR 47.8, 48.8, 47.7 and 47.3 dB and the 64 levels 0.98, 0, 0.98 and 1.0
+       LSB at tt, ss_cold, ss_hot and ff_hot, with no margin at ff_hot. One of the three
+       mismatch samples at tt reads 1.016 LSB, a 64th over its row, and stands in
+       signoff/pending
    * - R26
      - The four-times mirror legs raise the bias block's own supply current from 130 to
        186 uA at SPEED high and from 65 to 84 uA at SPEED low (aub_bias alone, tt), so

@@ -1,6 +1,6 @@
 # aubpipe
 
-aubpipe is an 8-bit, 20 MS/s pipelined ADC for microcontrollers on IHP SG13G2. It runs from the 1.2 V core supply (1.08 to 1.32 V, -40 to 85 C), and its SPEED pin drops it to 5 MS/s at about a third of the amplifier currents. A bootstrapped NMOS switch samples the differential input, six 1.5-bit stages follow and a 2-bit flash makes the last bits. Correction logic in SystemVerilog aligns the stage decisions and adds them with one bit of overlap.
+aubpipe is an 8-bit, 20 MS/s pipelined ADC for microcontrollers on IHP SG13G2. It runs from the 1.2 V core supply (1.08 to 1.32 V, -40 to 85 C), and its SPEED pin drops it to 5 MS/s at a quarter of stage 1's amplifier current and about a third of the others'. A bootstrapped NMOS switch samples the differential input, six 1.5-bit stages follow and a 2-bit flash makes the last bits. Correction logic in SystemVerilog aligns the stage decisions and adds them with one bit of overlap.
 
 Every amplifier is a switched opamp. Its output stage is off while its stage samples, and the next stage's sampling switches are the split output devices themselves, so no cascode, Miller capacitor or mid-rail transmission gate is needed at 1.2 V. Split-capacitor common-mode feedback takes its reference from the voltages that the next stage forces on the output halves, and stage 6 is terminated as a stage 7 would be so the chain stays referenced.
 
@@ -17,40 +17,40 @@ Every amplifier is a switched opamp. Its output stage is off while its stage sam
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` at commit b245d53 (`signoff run signoff/aubpipe.toml`, empty HOME, eight cores), with the correction logic in the loop through d_cosim. aub_amp1 and aub_fsw are simulated from their extracted layout (capacitance only) in every bench, so every figure that involves them is an extracted one, although the sign-off's table calls the configuration's runs "schematic"; every other cell is its schematic with estimated wire loads. Transient runs are noiseless. The SNDR and model_lsb rows come from the real-number model, whose parameters come from block runs at the same corner in the same bench. Figures in bold miss their limit and are listed in signoff/pending.
+The figures below come from the clean-clone run of `.ci/run` at commit 3b30cf8 (`signoff run signoff/aubpipe.toml`, empty HOME, eight cores), with the correction logic in the loop through d_cosim. aub_amp1 and aub_fsw are simulated from their extracted layout (capacitance only) in every bench, so every figure that involves them is an extracted one, although the sign-off's table calls the configuration's runs "schematic"; every other cell is its schematic with estimated wire loads. Transient runs are noiseless. The SNDR and model_lsb rows come from the real-number model, whose parameters come from block runs at the same corner in the same bench. Figures in bold miss their limit and are listed in signoff/pending.
 
 | Row (bench.figure) | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Amplifier DC gain, stage 1 (amp_ac.gain_db), extracted | >= 50 dB | 60.5 | 65.3 | 59.9 | 57.7 |
-| Gain at +-0.49 V output, every stage (amp_ac.gain_end_min_db), extracted | 62 dB target | 59.1 | 63.1 | 54.8 | 56.5 |
+| Amplifier DC gain, stage 1 (amp_ac.gain_db), extracted | >= 50 dB | 59.5 | 63.9 | 58.6 | 57.1 |
+| Gain at +-0.49 V output, every stage (amp_ac.gain_end_min_db), extracted | 62 dB target | 57.9 | 61.4 | 52.0 | 55.4 |
 | Phase margin, stage 1 (amp_ac.pm_deg), extracted | >= 50 deg | 56.4 | 65.4 | 61.5 | 51.5 |
 | Least margin, every stage (amp_ac.pm_min_deg), extracted | >= 50 deg | 56.4 | 65.4 | 61.5 | 51.5 |
-| Least common-mode margin (amp_ac.cm_pm_min_deg), extracted | >= 45 deg | 91.2 | 90.7 | 91.0 | 91.8 |
-| Stage-1 residue error (residue.err_pct), extracted | <= 0.5 %FS | 0.21 | 0.22 | 0.33 | 0.32 |
-| Peak stage-1 residue (residue.residue_peak_v), extracted | <= 0.45 V | 0.442 | 0.443 | 0.441 | 0.441 |
-| Stage-1 threshold violation (residue.threshold_miss_mv), extracted | <= 100 mV | 2.9 | 0.0 | 0.0 | 3.3 |
-| Sampler SFDR (sh_sfdr.sfdr_db) | >= 58 dB | 70.3 | 73.6 | 75.5 | 66.6 |
-| Flash threshold shift (flash_th.shift_mv) | <= 15 mV | 0.63 | 1.86 | 0.44 | 2.27 |
-| 64 levels at 20 MS/s (dc64_20.err_lsb) | <= 1 LSB | 0.98 | 0.91 | **1.05** | 1.0 |
-| Model against transistors, 64 levels (dc64_20.model_lsb), model | <= 1 code | 1 | 1 | 1 | 1 |
+| Least common-mode margin (amp_ac.cm_pm_min_deg), extracted | >= 45 deg | 91.3 | 90.7 | 90.7 | 91.8 |
+| Stage-1 residue error (residue.err_pct), extracted | <= 0.5 %FS | 0.23 | 0.16 | 0.26 | 0.37 |
+| Peak stage-1 residue (residue.residue_peak_v), extracted | <= 0.45 V | 0.442 | 0.442 | 0.441 | 0.441 |
+| Stage-1 threshold violation (residue.threshold_miss_mv), extracted | <= 100 mV | 2.9 | 0.0 | 0.0 | 3.2 |
+| Sampler SFDR (sh_sfdr.sfdr_db) | >= 58 dB | 69.1 | 74.3 | 68.6 | 65.5 |
+| Flash threshold shift (flash_th.shift_mv) | <= 15 mV | 0.20 | 12.98 | 0.21 | 0.20 |
+| 64 levels at 20 MS/s (dc64_20.err_lsb) | <= 1 LSB | 0.98 | 0 | 0.98 | 1.0 |
+| Model against transistors, 64 levels (dc64_20.model_lsb), model | <= 1 code | 1 | 0 | 1 | 1 |
 | Over-range levels, 20 MS/s (dc64_20.overrange_miss) | 0 | 0 | 0 | 0 | 0 |
 | 64 levels at 5 MS/s (dc64_5.err_lsb) | <= 1 LSB | 0 | 0 | 0 | 0.98 |
 | Over-range levels, 5 MS/s (dc64_5.overrange_miss) | 0 | 0 | 0 | 0 | 0 |
-| SNDR near Nyquist (model.sndr_db), model | >= 47 dB | 48.1 | **41.6** | **43.3** | 47.2 |
+| SNDR near Nyquist (model.sndr_db), model | >= 47 dB | 47.8 | 48.8 | 47.7 | 47.3 |
 | Start-up (startup.cycles) | <= 16 cycles | 7 | 7 | 7 | 7 |
-| Stage-6 common mode from cycle 4 (startup.cm6_err_mv) | <= 10 mV | 2.6 | 6.2 | 6.5 | 4.9 |
-| SPEED toggle (speed_toggle.cycles) | <= 4 cycles |  | 1 |  | 1 |
-| Power at 20 MS/s (dc64_20.power_mw) | <= 3.6 mW at tt | 2.42 | 1.59 | 1.92 | 3.32 |
-| Power at 5 MS/s (dc64_5.power_mw) | <= 1.0 mW at tt | 0.87 |  |  |  |
+| Stage-6 common mode from cycle 4 (startup.cm6_err_mv) | <= 10 mV | 1.5 | 6.1 | 6.6 | 3.3 |
+| SPEED toggle (speed_toggle.cycles) | <= 4 cycles |  | 1 |  | 4 |
+| Power at 20 MS/s (dc64_20.power_mw) | <= 3.6 mW at tt | 2.59 | 1.70 | 2.05 | 3.55 |
+| Power at 5 MS/s (dc64_5.power_mw) | <= 1.0 mW at tt | 0.89 |  |  |  |
 | Sine, 31/64 fs, -0.5 dBFS (sine.sinad_db) | >= 47 dB | 49.5 |  |  |  |
 | Stretch: 64 levels at 25 MS/s (dc64_25.err_lsb) | <= 1 LSB | 0.98 |  |  |  |
-| Stretch: SNDR (model.sndr_db), model | >= 49 dB | 48.1 | 41.6 | 43.3 | 47.2 |
+| Stretch: SNDR (model.sndr_db), model | >= 49 dB | 47.8 | 48.8 | 47.7 | 47.3 |
 
-With mismatch (three fixed seeds at tt) the 64 levels read 0.75, 0.98 and 0.97 LSB, the peak stage-1 residue 0.441 to 0.446 V and the largest threshold violation 3.0, 0 and 0 mV. With mismatch at ff_hot the least phase margin reads 52.6, 51.0 and 50.9 degrees (project row amp_pm_mismatch, review finding R23), which meets its row with little to spare. Power limits hold at tt only, and the 20 MS/s power at the other corners is shown for reference.
+With mismatch (three fixed seeds at tt) the 64 levels read 1.016, 0.72 and 0.70 LSB (the first misses its row by a 64th of an LSB and is listed in signoff/pending), the peak stage-1 residue 0.442 to 0.447 V and the largest threshold violation at most 3.0 mV. With mismatch at ff_hot the least phase margin reads 50.9 to 52.6 degrees (project row amp_pm_mismatch, review finding R23), which meets its row with little to spare. Power limits hold at tt only, and the 20 MS/s power at the other corners is shown for reference.
 
-The correction logic meets its rows: logic_tb reports 0 failures over its sequences, the Icarus reset test 0 unknown outputs, and the stock OpenROAD flow at 40 ns routes it with 0 violations and +0.259 ns (slow) and +0.110 ns (fast) of worst slack with a 5 % derate (the worst is hold at both corners). The routed logic is 190 cells and 4,623 um2 without fillers, and the flow's report gives 124 uW at its slow corner and 188 uW at its fast one with its default switching activity, apart from the analog power above. Of the four planted faults, three are caught: the layout fault of aub_amp1 (LVS), stage 1's feedback capacitor at the wrong size (residue) and one stage's alignment one cycle short (logic_tb). The fourth, stage 2's feedback capacitor at 100 fF, takes the model's SNDR to 29.8 dB at tt in a patched copy, but the sign-off cannot count it while the sndr row misses at ss_cold and ss_hot without it.
+The correction logic meets its rows: logic_tb reports 0 failures over its sequences, the Icarus reset test 0 unknown outputs, and the stock OpenROAD flow at 40 ns routes it with 0 violations and +0.259 ns (slow) and +0.110 ns (fast) of worst slack with a 5 % derate (the worst is hold at both corners). The routed logic is 190 cells and 4,623 um2 without fillers, and the flow's report gives 124 uW at its slow corner and 188 uW at its fast one with its default switching activity, apart from the analog power above. Of the four planted faults, all are caught: the layout fault of aub_amp1 (LVS), stage 1's feedback capacitor at the wrong size (residue), stage 2's feedback capacitor at 100 fF (the model's SNDR) and one stage's alignment one cycle short (logic_tb).
 
-The 64 levels at ss_hot read four codes one high near stage-2 thresholds (ideal codes 45, 109, 173 and 215) and the top level one low: the finite-gain pattern of a 1.5-bit pipe, with the amplifier's gain 54.8 dB at +-0.49 V there (design notes, "Amplifier gain at the ends of the range, third round"). The model's SNDR misses at the slow corners because of stage 2's sample (review finding R25). Its summing nodes stand 5.3 mV apart at ss_cold when the sample is taken, through the 0.6 um resets, and the charge that amp2's input pair gives back as its first stage returns to balance leaves the residue up to 41 mV short, which the 64-level ramp does not show and a near-Nyquist sine does. A transistor sine at ss_cold read 39.7 dB. Wider resets, or a switch across stage 2's summing nodes, remove that error, but stage 1 then faces all of stage 2's capacitance and misses the residue row at ss_cold (0.54 %FS): the weak resets had moved part of stage 1's error into stage 2's sample. With the switch, a third more 20 MS/s tail current in stage 1 and the VCB replica set between stage 1's needs and those of the later stages, a clean-clone run of `.ci/run` (commit 0466c31) met the model's SNDR (47.2 to 48.8 dB), the 64 levels (0 to 1.0 LSB at the corners, 0.94 to 0.95 LSB with mismatch), the residue (0.16 to 0.40 %FS) and every other row but one: the stage-6 common mode from cycle 4 read 16 to 30 mV against its 10 mV, because the one VCB then sat too low for stage 6. That circuit needed breakpoints over the clock edges to keep ngspice out of the PSP NaN of review finding R15. It went back, and stage 1 needs a common-mode reset level of its own before the fix can land (design notes, "Summing-node resets of stages 2 to 6" and "Breakpoints over the clock edges").
+The model's SNDR had missed at the slow corners (41.6 and 43.3 dB) because of stage 2's sample (review finding R25): its summing nodes stood 5.3 mV apart at ss_cold when the sample was taken, through the 0.6 um resets, and the charge that the amplifier's input pair gave back as its first stage returned to balance left the residue up to 41 mV short. A switch across the summing nodes of stages 2 to 6 removes that error, but stage 1 then faces all of stage 2's capacitance, so its 20 MS/s tail current rose by a third, and its common-mode feedback is now reset to a level of its own (VCB1, a replica of its output halves inside the stage), because one VCB for every stage left stage 6's common mode 16 to 30 mV high (commit 0466c31). The benches carry breakpoints over the clock edges and the supply ramp, which keep ngspice out of the PSP NaN of review finding R15 and add about a fifth to every run's Newton iterations (design notes, "Summing-node resets of stages 2 to 6" and "Breakpoints over the clock edges"). The SNDR at ff_hot (47.3 dB), the 64 levels at ff_hot (1.0 LSB) and the SPEED toggle at ff_hot (4 cycles) meet their rows with no margin.
 
 The crossings of the specification's ranges (fast transistors at 1.08 V and 85 C and at 27 C, slow ones at 1.32 V and 27 C, and each with the passives of the other extreme) ran once outside CI on the circuit with 2.8 and 2.2 um resets, which did not land: amp_ac, residue, sh_sfdr and flash_th met every row there, and the model's SNDR read 45.4 dB at fast transistors, 1.08 V and 85 C, and 46.8 dB at 1.32 V and 85 C with slow passives, set by stage 1's step response (design notes, "Crossed corners"). On a circuit of this round (the switch across stage 2's summing nodes and the extra stage-1 current, with the VCB replica on a whole stage-1 finger) and without the breakpoints, amp_ac, residue and sh_sfdr met every row at the crossings, the model read 46.3 dB at fast transistors, 1.08 V and 85 C, and flash_th stopped with the PSP NaN at 1.32 V and 85 C with slow passives. The crossings stand in signoff/pending.
 
@@ -58,18 +58,18 @@ The input common mode may sit anywhere within 50 mV of VCM: sh_sfdr with the inp
 
 The amplifier's own configuration, signoff/aub_amp1.toml, passes on the drawn cell (DRC clean, LVS matched, the planted layout fault caught). Its layout did not change in this round.
 
-CPU seconds and Newton iterations of each whole-converter run in the last clean-clone run (commit c42b202). The sign-off ran its benches side by side on the eight cores, and two more runs of the project shared the machine at the lowest priority, so the seconds depend on the load; the iteration counts do not, and they equal those of the clean-clone runs of commits 206f59d, 5f9a0ed and f481de1. The 64-level runs at 20 MS/s add 74 to 100 CPU seconds of the model's block runs.
+CPU seconds and Newton iterations of each whole-converter run in the clean-clone run of commit 4e7c589, whose circuit and benches equal those of 3b30cf8. The sign-off ran its benches side by side on the eight cores, so the seconds depend on the load; the iteration counts do not. The breakpoints over the clock edges and the supply ramp add about a fifth to the iterations of the runs before them (76,487 for dc64_20 at tt in commit c42b202). The 64-level runs at 20 MS/s add about 100 to 110 CPU seconds of the model's block runs.
 
 | Run | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| dc64_20 | 545 s, 76,487 | 537 s, 79,589 | 540 s, 77,421 | 589 s, 81,151 |
-| dc64_5 | 602 s, 85,482 | 623 s, 88,300 | 612 s, 85,561 | 627 s, 89,132 |
-| dc64_25 | 521 s, 72,851 |  |  |  |
-| sine | 545 s, 76,626 |  |  |  |
-| startup (two runs) | 299 s, 41,131 | 289 s, 41,928 | 290 s, 41,261 | 310 s, 43,675 |
-| speed_toggle |  | 278 s, 40,997 |  | 281 s, 42,123 |
+| dc64_20 | 770 s, 98,376 | 788 s, 102,683 | 758 s, 98,913 | 793 s, 100,742 |
+| dc64_5 | 731 s, 102,842 | 753 s, 107,788 | 730 s, 103,199 | 756 s, 104,373 |
+| dc64_25 | 588 s, 94,407 |  |  |  |
+| sine | 607 s, 98,863 |  |  |  |
+| startup (two runs) | 450 s, 73,161 | 473 s, 74,385 | 463 s, 72,694 | 457 s, 74,053 |
+| speed_toggle |  | 540 s, 58,854 |  | 565 s, 58,466 |
 
-The whole clean-clone run of `.ci/run` took 70.5 minutes on eight cores (4,233 s), and its processes used 345 CPU minutes, against the 200 CPU minutes that CI aims at (listed as cost in signoff/pending). It ended SIGNOFF PASS for aub_amp1 and SIGNOFF FAIL for aubpipe on its pending list alone: eight rows listed as pending (the logic's four, model_match, amp_pm_mismatch and speed_toggle) had been met, and the planted model fault could not be counted, because the sndr row it is aimed at already misses at ss_cold and ss_hot. Only signoff/pending and the documents changed after that run: the list now holds dc64_20, sndr, the model fault, the cost and the crossed corners. A second clean-clone run, of commit 206f59d (this list and the documents), ended SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe, with `.ci/run` exiting 0 after 49.0 minutes and 330 CPU minutes, and every figure equal to the first run's to the printed digit: the runs of one build are now identical from one clean clone to the next (design notes, "Runs that differed between clean clones"). A third clean-clone run, of commit 5f9a0ed (the documents and the decision constraints of aub_correct), exited 0 after 76.2 minutes and 498 CPU minutes (user and system time of `.ci/run`), with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe. Its figures and the Newton iterations of every whole-converter run equal those above, and its 64-level runs at 20 MS/s took 1,011 to 1,083 CPU seconds. A clean-clone run of commit aada24b, with wider summing-node resets in stages 2 to 6, ended SIGNOFF FAIL for aubpipe after 117 minutes with other runs sharing the machine: the residue bench stopped with the PSP NaN at ss_hot and in one mismatch sample, although the sndr and dc64_20 rows were met, and the resets went back (design notes, "Summing-node resets of stages 2 to 6"). The last clean-clone run, of commit f481de1 (the circuit of 5f9a0ed, with the documents of this round), exited 0 after 77.0 minutes and 511 CPU minutes, with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe, every figure and Newton iteration count equal to those above, and 64-level runs at 20 MS/s of 1,159 to 1,349 CPU seconds. A clean-clone run of commit 0466c31 (the switch across the summing nodes, a third more stage-1 current and breakpoints over the clock edges) finished every run of its spec check with 29 of 30 items met, all but startup_cm6 (design notes, "Summing-node resets of stages 2 to 6"); it was stopped during its fault runs, since its verdict could only be SIGNOFF FAIL, and the circuit went back. The last clean-clone run, of commit c42b202 (the circuit and benches of f481de1, with the documents of this round), exited 0 after 33.6 minutes and 228 CPU minutes (user and system time of `.ci/run`), with two more runs of the project sharing the machine at the lowest priority, SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe (28 of 30 spec items, 2 of 3 faults), and every figure and Newton iteration count equal to those above.
+The whole clean-clone run of `.ci/run` took 70.5 minutes on eight cores (4,233 s), and its processes used 345 CPU minutes, against the 200 CPU minutes that CI aims at (listed as cost in signoff/pending). It ended SIGNOFF PASS for aub_amp1 and SIGNOFF FAIL for aubpipe on its pending list alone: eight rows listed as pending (the logic's four, model_match, amp_pm_mismatch and speed_toggle) had been met, and the planted model fault could not be counted, because the sndr row it is aimed at already misses at ss_cold and ss_hot. Only signoff/pending and the documents changed after that run: the list now holds dc64_20, sndr, the model fault, the cost and the crossed corners. A second clean-clone run, of commit 206f59d (this list and the documents), ended SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe, with `.ci/run` exiting 0 after 49.0 minutes and 330 CPU minutes, and every figure equal to the first run's to the printed digit: the runs of one build are now identical from one clean clone to the next (design notes, "Runs that differed between clean clones"). A third clean-clone run, of commit 5f9a0ed (the documents and the decision constraints of aub_correct), exited 0 after 76.2 minutes and 498 CPU minutes (user and system time of `.ci/run`), with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe. Its figures and the Newton iterations of every whole-converter run equal those above, and its 64-level runs at 20 MS/s took 1,011 to 1,083 CPU seconds. A clean-clone run of commit aada24b, with wider summing-node resets in stages 2 to 6, ended SIGNOFF FAIL for aubpipe after 117 minutes with other runs sharing the machine: the residue bench stopped with the PSP NaN at ss_hot and in one mismatch sample, although the sndr and dc64_20 rows were met, and the resets went back (design notes, "Summing-node resets of stages 2 to 6"). The last clean-clone run, of commit f481de1 (the circuit of 5f9a0ed, with the documents of this round), exited 0 after 77.0 minutes and 511 CPU minutes, with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe, every figure and Newton iteration count equal to those above, and 64-level runs at 20 MS/s of 1,159 to 1,349 CPU seconds. A clean-clone run of commit 0466c31 (the switch across the summing nodes, a third more stage-1 current and breakpoints over the clock edges) finished every run of its spec check with 29 of 30 items met, all but startup_cm6 (design notes, "Summing-node resets of stages 2 to 6"); it was stopped during its fault runs, since its verdict could only be SIGNOFF FAIL, and the circuit went back. A clean-clone run of commit c42b202 (the circuit and benches of f481de1, with the documents of this round), exited 0 after 33.6 minutes and 228 CPU minutes (user and system time of `.ci/run`), with two more runs of the project sharing the machine at the lowest priority, SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe (28 of 30 spec items, 2 of 3 faults), and every figure and Newton iteration count equal to those of f481de1. A clean-clone run of commit 4e7c589 (stage 1's own reset level) finished every run of its spec check, and the 64 levels with mismatch read 1.016 LSB in the first sample at tt, a row not on its pending list, so its verdict could only be SIGNOFF FAIL; it was stopped before its fault runs, and the row went onto the list in commit 3b30cf8. The last clean-clone run, of commit 3b30cf8, exited 0 after 47.3 minutes and 289 CPU minutes (user and system time of `.ci/run`), with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe: 29 of 30 spec items (dc64_20_mismatch open), and all three planted faults caught, stage 2's capacitor fault among them. Only the documents and the reasons in signoff/pending changed after it.
 
 ## Use
 

@@ -1,6 +1,6 @@
 # aubpipe datasheet
 
-aubpipe is an 8-bit pipelined ADC for microcontrollers on IHP SG13G2. It converts a 1.0 Vpp differential input at 20 MS/s from the 1.2 V core supply (1.08 to 1.32 V, -40 to 85 C), and its SPEED pin drops it to 5 MS/s with about a third of the amplifier current. A bootstrapped NMOS switch samples the input, six 1.5-bit stages follow and a 2-bit flash makes the last two bits. Every stage's amplifier is a switched opamp: its output stage is off while its stage samples, and the next stage's sampling switches are its split output devices, so it needs no cascode, Miller capacitor or mid-rail transmission gate at 1.2 V. The correction logic (aub_correct, SystemVerilog) aligns the stage decisions and adds them with one bit of overlap.
+aubpipe is an 8-bit pipelined ADC for microcontrollers on IHP SG13G2. It converts a 1.0 Vpp differential input at 20 MS/s from the 1.2 V core supply (1.08 to 1.32 V, -40 to 85 C), and its SPEED pin drops it to 5 MS/s with a quarter of stage 1's amplifier current and about a third of the others'. A bootstrapped NMOS switch samples the input, six 1.5-bit stages follow and a 2-bit flash makes the last two bits. Every stage's amplifier is a switched opamp: its output stage is off while its stage samples, and the next stage's sampling switches are its split output devices, so it needs no cascode, Miller capacitor or mid-rail transmission gate at 1.2 V. The correction logic (aub_correct, SystemVerilog) aligns the stage decisions and adds them with one bit of overlap.
 
 All figures below name the run that made them and say whether they come from the schematic, the extracted layout of the amplifier, or the real-number model. Transient runs are noiseless; the model adds noise as an estimate from ngspice .noise.
 
@@ -14,7 +14,7 @@ All figures below name the run that made them and say whether they come from the
 | VREFP, VREFN | analog in | 0.80 V and 0.30 V | reference, 0.5 V differential |
 | IBIAS | current in | 10 uA (12.5 uA at 25 MS/s) | bias current into the pin, set by the host |
 | CLK | digital in | 0 to VDD | sample clock, stage 1 samples while CLK is high |
-| SPEED | digital in | 0 to VDD | high: 20 MS/s currents; low: about a third, for 5 MS/s |
+| SPEED | digital in | 0 to VDD | high: 20 MS/s currents; low: a quarter in stage 1 and about a third in stages 2 to 6, for 5 MS/s |
 | D0 to D14 | digital out | 0 to VDD | stage decisions and flash thermometer, into aub_correct |
 | code[7:0], valid | digital out | logic supply | offset-binary output code and its valid flag, from aub_correct |
 | rst_n | digital in | logic supply | asynchronous reset of aub_correct, active low |
@@ -35,35 +35,35 @@ Stage 1 tracks the input while CLK is high and holds it from the falling edge. T
 
 Each 1.5-bit stage compares its held input with +-Vref/4 (+-125 mV differential) in two StrongARM comparators, subtracts -Vref, 0 or +Vref through its sub-DAC and doubles the difference with a flip-around switched-capacitor MDAC whose sampling and feedback capacitors are equal (250, 125 and then 100 fF a side along the pipe). The redundancy of the 1.5-bit stage absorbs comparator offset and skew up to 125 mV at each stage. The flash compares the stage-6 output halves at -250, 0 and +250 mV. The code is the sum of (d_j + 1) 2^(7-j) over the six stages plus the flash code, so 0 V reads 127 to 128.
 
-The amplifier's output stage is off while its stage samples, and the split output devices then act as the next stage's sampling switches. Split-capacitor common-mode feedback sets each stage's output common mode from the voltages the next stage forces on the two output halves, and stage 6 is terminated as a stage 7 would be, so every common mode converges to VCM from the back of the pipe. SPEED scales the amplifier currents by about three. The tail bias of each stage is held while its amplifier is on, so a change of SPEED reaches an amplifier in its off phase, together with the common-mode level its feedback is reset to.
+The amplifier's output stage is off while its stage samples, and the split output devices then act as the next stage's sampling switches. Split-capacitor common-mode feedback sets each stage's output common mode from the voltages the next stage forces on the two output halves, and stage 6 is terminated as a stage 7 would be, so every common mode converges to VCM from the back of the pipe. SPEED scales stage 1's amplifier current by four and the others' by about three. Stage 1 runs a third more current than the later stages at 20 MS/s, so its common-mode feedback is reset to a level of its own (VCB1, a replica of its output halves inside the stage); the other stages share VCB from the bias block. The tail bias of each stage is held while its amplifier is on, so a change of SPEED reaches an amplifier in its off phase, together with the common-mode level its feedback is reset to.
 
 ## Performance
 
-Every figure in this table comes from one clean-clone run of the sign-off (`signoff run signoff/aubpipe.toml` inside `.ci/run`, commit b245d53). The amplifier is its extracted layout in every bench, the other cells are schematics with estimated wire loads, and transient runs are noiseless. Rows marked "model" come from the real-number model with parameters from block runs of the same corner. Bold figures miss the specification.
+Every figure in this table comes from one clean-clone run of the sign-off (`signoff run signoff/aubpipe.toml` inside `.ci/run`, commit 3b30cf8). The amplifier is its extracted layout in every bench, the other cells are schematics with estimated wire loads, and transient runs are noiseless. Rows marked "model" come from the real-number model with parameters from block runs of the same corner. Bold figures miss the specification.
 
 | Parameter | Specification | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Amplifier DC gain, amplify configuration | >= 50 dB | 60.5 | 65.3 | 59.9 | 57.7 | extracted |
+| Amplifier DC gain, amplify configuration | >= 50 dB | 59.5 | 63.9 | 58.6 | 57.1 | extracted |
 | Amplifier phase margin, every stage | >= 50 deg | 56.4 | 65.4 | 61.5 | 51.5 | extracted |
-| Stage-1 residue error, turn-on included | <= 0.5 %FS | 0.21 | 0.22 | 0.33 | 0.32 | extracted |
-| 64 DC levels at 20 MS/s, after offset removal | <= 1 LSB | 0.98 | 0.91 | **1.05** | 1.0 | extracted amplifier |
+| Stage-1 residue error, turn-on included | <= 0.5 %FS | 0.23 | 0.16 | 0.26 | 0.37 | extracted |
+| 64 DC levels at 20 MS/s, after offset removal | <= 1 LSB | 0.98 | 0 | 0.98 | 1.0 | extracted amplifier |
 | 64 DC levels at 5 MS/s | <= 1 LSB | 0 | 0 | 0 | 0.98 | extracted amplifier |
-| Sampler SFDR, near-Nyquist input | >= 58 dB | 70.3 | 73.6 | 75.5 | 66.6 | schematic |
-| SNDR at 20 MS/s, 9.68 MHz, -0.5 dBFS | >= 47 dB | 48.1 | **41.6** | **43.3** | 47.2 | model |
-| Model against transistors, 64 levels | <= 1 code | 1 | 1 | 1 | 1 | model and extracted amplifier |
-| Power at 20 MS/s | <= 3.6 mW at tt | 2.42 | 1.59 | 1.92 | 3.32 | extracted amplifier |
-| Power at 5 MS/s | <= 1.0 mW at tt | 0.87 |  |  |  | extracted amplifier |
+| Sampler SFDR, near-Nyquist input | >= 58 dB | 69.1 | 74.3 | 68.6 | 65.5 | schematic |
+| SNDR at 20 MS/s, 9.68 MHz, -0.5 dBFS | >= 47 dB | 47.8 | 48.8 | 47.7 | 47.3 | model |
+| Model against transistors, 64 levels | <= 1 code | 1 | 0 | 1 | 1 | model and extracted amplifier |
+| Power at 20 MS/s | <= 3.6 mW at tt | 2.59 | 1.70 | 2.05 | 3.55 | extracted amplifier |
+| Power at 5 MS/s | <= 1.0 mW at tt | 0.89 |  |  |  | extracted amplifier |
 | SINAD, 64 samples at 31/64 fs | >= 47 dB at tt | 49.5 |  |  |  | extracted amplifier |
 | Start-up from the supply ramp | <= 16 cycles | 7 | 7 | 7 | 7 | extracted amplifier |
-| SPEED change, 20 to 5 MS/s and back | <= 4 cycles |  | 1 |  | 1 | extracted amplifier |
+| SPEED change, 20 to 5 MS/s and back | <= 4 cycles |  | 1 |  | 4 | extracted amplifier |
 | Stretch: 64 levels at 25 MS/s | <= 1 LSB | 0.98 |  |  |  | extracted amplifier |
-| Stretch: SNDR | >= 49 dB | 48.1 | 41.6 | 43.3 | 47.2 | model |
+| Stretch: SNDR | >= 49 dB | 47.8 | 48.8 | 47.7 | 47.3 | model |
 
-The input common mode may move 50 mV either side of VCM (sampler SFDR 64.7 dB or more at the four corners with the peaks 2 LSB over the range, a run of the previous round). The 64-level miss at ss_hot is the finite-gain pattern of the pipe. The SNDR misses at the slow corners come from stage 2's sample, which carries the imbalance of amp2's first stage through its summing-node resets. Both are open in the design and are described in the README.
+The input common mode may move 50 mV either side of VCM (sampler SFDR 64.7 dB or more at the four corners with the peaks 2 LSB over the range, a run of the previous round). With device mismatch (three fixed seeds at tt) the 64 levels at 20 MS/s read 1.016, 0.72 and 0.70 LSB: the first sample misses its 1 LSB row by a 64th of an LSB and is open in the design (signoff/pending). The SNDR, the 64 levels and the SPEED change meet their rows at ff_hot with no margin.
 
 ## Linearity and spectrum (model)
 
-The model records (scripts/model_records.tcl, run on the model bench's block parameters of the same sign-off run; `make model-records` does the same after block runs of its own) give a 16,384-sample spectrum at 9.68 MHz and INL and DNL from a 65,536-sample sine histogram:
+The model records below are of the circuit before this round's changes to stages 1 to 6 (`make model-records` has not run on the present one; scripts/model_records.tcl, run on the model bench's block parameters of that sign-off run). They give a 16,384-sample spectrum at 9.68 MHz and INL and DNL from a 65,536-sample sine histogram:
 
 | Corner | SNDR (dB) | SFDR (dB) | ENOB | DNL (LSB) | INL max (LSB) | Missing codes |
 |---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The model's noise is an estimate from ngspice .noise (kT/C of each stage and amp
 ![Model INL and DNL at ss_cold](model_linearity_ss_cold.png)
 
 ## Power by block
-Power at tt and 1.2 V from `make power-blocks` (a copy of the converter with a metered supply for each block, generated from the product netlist; 16 whole periods of steady conversion on a slow ramp, extracted amplifier). The totals agree with the 64-level runs' power (2.42 and 0.87 mW) within 0.1 %.
+Power at tt and 1.2 V from `make power-blocks` (a copy of the converter with a metered supply for each block, generated from the product netlist; 16 whole periods of steady conversion on a slow ramp, extracted amplifier). The totals agree with the 64-level runs' power of that circuit (2.42 and 0.87 mW) within 0.1 %. This table is of the circuit before stage 1's current rose by a third and it gained its own reset level, and `make power-blocks` has not run on the present one, whose 64-level runs read 2.59 mW at 20 MS/s at tt.
 
 | Block | 20 MS/s (mW) | 5 MS/s (mW) |
 |---|---|---|
@@ -114,7 +114,7 @@ The drawn amplifier, aub_amp1, with its join switches and common-mode feedback c
 
 ![aub_amp1 layout](aub_amp1_layout.png)
 
-The curves are drawn by scripts/plots.tcl (`make plots`) from a sign-off run folder and the model records.
+The curves are drawn by scripts/plots.tcl (`make plots`) from a sign-off run folder and the model records: the residue, loop and 64-level curves from the clean-clone sign-off run of commit 4e7c589, whose circuit and benches equal those of 3b30cf8, and the model curves from the records above.
 
 ## Correction logic
 
