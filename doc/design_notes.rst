@@ -656,8 +656,7 @@ give, so a slower part of the step response sets it. That part is not found yet.
 common-mode loop, which crosses over at 16 to 35 MHz there and recovers from the dip
 that every large step makes, is the first suspect. These two cases stand in
 signoff/pending. The flash's largest move grew from 1.4 to 8.9 mV at slow transistors
-with fast passives and -40 C, still within its 15 mV. The shipped circuit has not run
-at the crossings since this round's bias change.
+with fast passives and -40 C, still within its 15 mV.
 
 They ran a fourth time on a circuit of the round after, outside CI and without the
 breakpoints of "Breakpoints over the clock edges": the switch across stage 2's summing
@@ -677,6 +676,18 @@ ff, 1.32 V, 85 C, wcs          57.4    52.3    55.7     0.28    0.442   67.7    
 
 The SNDR still misses at fast transistors, 1.08 V and 85 C (46.3 dB, 45.4 before), and
 the flash bench stopped with the PSP NaN at 1.32 V and 85 C with slow passives (1.076 us).
+
+On the shipped circuit only the 64-level bench at 20 MS/s has run at a crossing: fast
+transistors, 1.08 V and 85 C with fast passives, once, outside CI (`signoff sim` of a
+scratch configuration with that one corner, no mismatch, amplifier and flash switch
+extracted). It read 1.0156 LSB against 1 LSB, with a gain error of -0.29 %. The four
+lowest levels (codes 2, 7, 8 and 13) read a code high and the four highest (242, 247, 248
+and 253) a code low, the pattern of "Amplifier gain at the ends of the range, third
+round"; five more single-code errors, at 39, 88, 103, 152 and 167, leave the removed
+offset a 64th of an LSB. The model on the same levels, from block runs at that crossing,
+reads 1.0156 LSB too, within a code of the transistor run at every level. The run took
+1,003 CPU seconds and 97,444 Newton iterations. No other bench has run at the crossings
+on this circuit.
 
 Runs that differed between clean clones
 ---------------------------------------
@@ -960,6 +971,9 @@ The 64 levels at 20 MS/s read 1.016 LSB in the first of the three mismatch sampl
 single-code errors with the removed offset a 64th of an LSB. The model's SNDR (47.3 dB), the 64
 levels (1.0 LSB) and the SPEED toggle (4 cycles) meet their rows at ff_hot with no
 margin, and the flash's threshold moves by 13.0 mV at ss_cold against 15.
+
+The 64 levels at 20 MS/s fail their row at fast transistors, 1.08 V and 85 C with fast
+passives, where stage 1's gain at the ends of its range is lowest.
 
 At ff_hot stages 1 to 4 end the amplify phase 31 to 36 mV under VCM in common mode,
 and the stage comparators' thresholds move with it (review finding R24).

@@ -340,3 +340,10 @@ the 9 % step leaves 8 to 17 mV for the replica). No limit was eased.
      - Corrected wording; return to zero as -min 1.55 ns on the capturing edge
      - flow hold slack, logic_tb
      - Fixed
+   * - R28
+     - At ff, 1.08 V, 85 C with fast passives the 64 levels at 20 MS/s miss 1 LSB:
+       lowest levels a code high, highest a code low.
+     - Blocks for silicon
+     - None yet
+     - dc64_20 there, outside CI
+     - Open

@@ -52,7 +52,7 @@ The correction logic meets its rows: logic_tb reports 0 failures over its sequen
 
 The model's SNDR had missed at the slow corners (41.6 and 43.3 dB) because of stage 2's sample (review finding R25): its summing nodes stood 5.3 mV apart at ss_cold when the sample was taken, through the 0.6 um resets, and the charge that the amplifier's input pair gave back as its first stage returned to balance left the residue up to 41 mV short. A switch across the summing nodes of stages 2 to 6 removes that error, but stage 1 then faces all of stage 2's capacitance, so its 20 MS/s tail current rose by a third, and its common-mode feedback is now reset to a level of its own (VCB1, a replica of its output halves inside the stage), because one VCB for every stage left stage 6's common mode 16 to 30 mV high (commit 0466c31). The benches carry breakpoints over the clock edges and the supply ramp, which keep ngspice out of the PSP NaN of review finding R15 and add about a fifth to every run's Newton iterations (design notes, "Summing-node resets of stages 2 to 6" and "Breakpoints over the clock edges"). The SNDR at ff_hot (47.3 dB), the 64 levels at ff_hot (1.0 LSB) and the SPEED toggle at ff_hot (4 cycles) meet their rows with no margin.
 
-The crossings of the specification's ranges (fast transistors at 1.08 V and 85 C and at 27 C, slow ones at 1.32 V and 27 C, and each with the passives of the other extreme) ran once outside CI on the circuit with 2.8 and 2.2 um resets, which did not land: amp_ac, residue, sh_sfdr and flash_th met every row there, and the model's SNDR read 45.4 dB at fast transistors, 1.08 V and 85 C, and 46.8 dB at 1.32 V and 85 C with slow passives, set by stage 1's step response (design notes, "Crossed corners"). On a circuit of this round (the switch across stage 2's summing nodes and the extra stage-1 current, with the VCB replica on a whole stage-1 finger) and without the breakpoints, amp_ac, residue and sh_sfdr met every row at the crossings, the model read 46.3 dB at fast transistors, 1.08 V and 85 C, and flash_th stopped with the PSP NaN at 1.32 V and 85 C with slow passives. The crossings stand in signoff/pending.
+The crossings of the specification's ranges (fast transistors at 1.08 V and 85 C and at 27 C, slow ones at 1.32 V and 27 C, and each with the passives of the other extreme) ran once outside CI on the circuit with 2.8 and 2.2 um resets, which did not land: amp_ac, residue, sh_sfdr and flash_th met every row there, and the model's SNDR read 45.4 dB at fast transistors, 1.08 V and 85 C, and 46.8 dB at 1.32 V and 85 C with slow passives, set by stage 1's step response (design notes, "Crossed corners"). On a circuit of this round (the switch across stage 2's summing nodes and the extra stage-1 current, with the VCB replica on a whole stage-1 finger) and without the breakpoints, amp_ac, residue and sh_sfdr met every row at the crossings, the model read 46.3 dB at fast transistors, 1.08 V and 85 C, and flash_th stopped with the PSP NaN at 1.32 V and 85 C with slow passives. On the shipped circuit the 64 levels at 20 MS/s fail their row at fast transistors, 1.08 V and 85 C with fast passives. The crossings stand in signoff/pending.
 
 The input common mode may sit anywhere within 50 mV of VCM: sh_sfdr with the input common mode at VCM - 50 mV and at VCM + 50 mV and the peaks 2 LSB beyond the full scale read 64.7 dB or more at the four corners in the previous round (`make sh-range`, run one by one with `signoff sim`). It was not run again on this round's bias, and `make dc64-cm` and `make sine-corners` were not run on the present circuit.
 

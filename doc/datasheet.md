@@ -59,7 +59,7 @@ Every figure in this table comes from one clean-clone run of the sign-off (`sign
 | Stretch: 64 levels at 25 MS/s | <= 1 LSB | 0.98 |  |  |  | extracted amplifier |
 | Stretch: SNDR | >= 49 dB | 47.8 | 48.8 | 47.7 | 47.3 | model |
 
-The input common mode may move 50 mV either side of VCM (sampler SFDR 64.7 dB or more at the four corners with the peaks 2 LSB over the range, a run of the previous round). With device mismatch (three fixed seeds at tt) the 64 levels at 20 MS/s read 1.016, 0.72 and 0.70 LSB: the first sample misses its 1 LSB row by a 64th of an LSB and is open in the design (signoff/pending). The SNDR, the 64 levels and the SPEED change meet their rows at ff_hot with no margin.
+The input common mode may move 50 mV either side of VCM (sampler SFDR 64.7 dB or more at the four corners with the peaks 2 LSB over the range, a run of the previous round). With device mismatch (three fixed seeds at tt) the 64 levels at 20 MS/s read 1.016, 0.72 and 0.70 LSB: the first sample misses its 1 LSB row by a 64th of an LSB and is open in the design (signoff/pending). The SNDR, the 64 levels and the SPEED change meet their rows at ff_hot with no margin. At fast transistors, 1.08 V and 85 C with fast passives, a crossing of the supply and temperature ranges, the 64 levels at 20 MS/s fail their 1 LSB row, with the lowest levels a code high and the highest a code low. The other crossings have not run on this circuit.
 
 ## Linearity and spectrum (model)
 
