@@ -69,7 +69,7 @@ CPU seconds and Newton iterations of each whole-converter run in the clean-clone
 | startup (two runs) | 450 s, 73,161 | 473 s, 74,385 | 463 s, 72,694 | 457 s, 74,053 |
 | speed_toggle |  | 540 s, 58,854 |  | 565 s, 58,466 |
 
-The whole clean-clone run of `.ci/run` took 70.5 minutes on eight cores (4,233 s), and its processes used 345 CPU minutes, against the 200 CPU minutes that CI aims at (listed as cost in signoff/pending). It ended SIGNOFF PASS for aub_amp1 and SIGNOFF FAIL for aubpipe on its pending list alone: eight rows listed as pending (the logic's four, model_match, amp_pm_mismatch and speed_toggle) had been met, and the planted model fault could not be counted, because the sndr row it is aimed at already misses at ss_cold and ss_hot. Only signoff/pending and the documents changed after that run: the list now holds dc64_20, sndr, the model fault, the cost and the crossed corners. A second clean-clone run, of commit 206f59d (this list and the documents), ended SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe, with `.ci/run` exiting 0 after 49.0 minutes and 330 CPU minutes, and every figure equal to the first run's to the printed digit: the runs of one build are now identical from one clean clone to the next (design notes, "Runs that differed between clean clones"). A third clean-clone run, of commit 5f9a0ed (the documents and the decision constraints of aub_correct), exited 0 after 76.2 minutes and 498 CPU minutes (user and system time of `.ci/run`), with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe. Its figures and the Newton iterations of every whole-converter run equal those above, and its 64-level runs at 20 MS/s took 1,011 to 1,083 CPU seconds. A clean-clone run of commit aada24b, with wider summing-node resets in stages 2 to 6, ended SIGNOFF FAIL for aubpipe after 117 minutes with other runs sharing the machine: the residue bench stopped with the PSP NaN at ss_hot and in one mismatch sample, although the sndr and dc64_20 rows were met, and the resets went back (design notes, "Summing-node resets of stages 2 to 6"). The last clean-clone run, of commit f481de1 (the circuit of 5f9a0ed, with the documents of this round), exited 0 after 77.0 minutes and 511 CPU minutes, with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe, every figure and Newton iteration count equal to those above, and 64-level runs at 20 MS/s of 1,159 to 1,349 CPU seconds. A clean-clone run of commit 0466c31 (the switch across the summing nodes, a third more stage-1 current and breakpoints over the clock edges) finished every run of its spec check with 29 of 30 items met, all but startup_cm6 (design notes, "Summing-node resets of stages 2 to 6"); it was stopped during its fault runs, since its verdict could only be SIGNOFF FAIL, and the circuit went back. A clean-clone run of commit c42b202 (the circuit and benches of f481de1, with the documents of this round), exited 0 after 33.6 minutes and 228 CPU minutes (user and system time of `.ci/run`), with two more runs of the project sharing the machine at the lowest priority, SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe (28 of 30 spec items, 2 of 3 faults), and every figure and Newton iteration count equal to those of f481de1. A clean-clone run of commit 4e7c589 (stage 1's own reset level) finished every run of its spec check, and the 64 levels with mismatch read 1.016 LSB in the first sample at tt, a row not on its pending list, so its verdict could only be SIGNOFF FAIL; it was stopped before its fault runs, and the row went onto the list in commit 3b30cf8. The last clean-clone run, of commit 3b30cf8, exited 0 after 47.3 minutes and 289 CPU minutes (user and system time of `.ci/run`), with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe: 29 of 30 spec items (dc64_20_mismatch open), and all three planted faults caught, stage 2's capacitor fault among them. Only the documents and the reasons in signoff/pending changed after it.
+The whole clean-clone run of `.ci/run` took 70.5 minutes on eight cores (4,233 s), and its processes used 345 CPU minutes, against the 200 CPU minutes that CI aims at (listed as cost in signoff/pending). It ended SIGNOFF PASS for aub_amp1 and SIGNOFF FAIL for aubpipe on its pending list alone: eight rows listed as pending (the logic's four, model_match, amp_pm_mismatch and speed_toggle) had been met, and the planted model fault could not be counted, because the sndr row it is aimed at already misses at ss_cold and ss_hot. Only signoff/pending and the documents changed after that run: the list now holds dc64_20, sndr, the model fault, the cost and the crossed corners. A second clean-clone run, of commit 206f59d (this list and the documents), ended SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe, with `.ci/run` exiting 0 after 49.0 minutes and 330 CPU minutes, and every figure equal to the first run's to the printed digit: the runs of one build are now identical from one clean clone to the next (design notes, "Runs that differed between clean clones"). A third clean-clone run, of commit 5f9a0ed (the documents and the decision constraints of aub_correct), exited 0 after 76.2 minutes and 498 CPU minutes (user and system time of `.ci/run`), with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe. Its figures and the Newton iterations of every whole-converter run equal those above, and its 64-level runs at 20 MS/s took 1,011 to 1,083 CPU seconds. A clean-clone run of commit aada24b, with wider summing-node resets in stages 2 to 6, ended SIGNOFF FAIL for aubpipe after 117 minutes with other runs sharing the machine: the residue bench stopped with the PSP NaN at ss_hot and in one mismatch sample, although the sndr and dc64_20 rows were met, and the resets went back (design notes, "Summing-node resets of stages 2 to 6"). The last clean-clone run, of commit f481de1 (the circuit of 5f9a0ed, with the documents of this round), exited 0 after 77.0 minutes and 511 CPU minutes, with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe, every figure and Newton iteration count equal to those above, and 64-level runs at 20 MS/s of 1,159 to 1,349 CPU seconds. A clean-clone run of commit 0466c31 (the switch across the summing nodes, a third more stage-1 current and breakpoints over the clock edges) finished every run of its spec check with 29 of 30 items met, all but startup_cm6 (design notes, "Summing-node resets of stages 2 to 6"); it was stopped during its fault runs, since its verdict could only be SIGNOFF FAIL, and the circuit went back. A clean-clone run of commit c42b202 (the circuit and benches of f481de1, with the documents of this round), exited 0 after 33.6 minutes and 228 CPU minutes (user and system time of `.ci/run`), with two more runs of the project sharing the machine at the lowest priority, SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe (28 of 30 spec items, 2 of 3 faults), and every figure and Newton iteration count equal to those of f481de1. A clean-clone run of commit 4e7c589 (stage 1's own reset level) finished every run of its spec check, and the 64 levels with mismatch read 1.016 LSB in the first sample at tt, a row not on its pending list, so its verdict could only be SIGNOFF FAIL; it was stopped before its fault runs, and the row went onto the list in commit 3b30cf8. A clean-clone run of commit 3b30cf8 exited 0 after 47.3 minutes and 289 CPU minutes (user and system time of `.ci/run`), with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe: 29 of 30 spec items (dc64_20_mismatch open), and all three planted faults caught, stage 2's capacitor fault among them. The last clean-clone run, of commit e046800 (documents and signoff/pending only), exited 0 after 79.3 minutes and 537 CPU minutes (user and system time of `.ci/run`), with SIGNOFF PASS for aub_amp1 and SIGNOFF OPEN for aubpipe (29 of 30 spec items, all three faults caught), the figures of 3b30cf8 and the Newton iterations of the table above; its 64-level runs at 20 MS/s took 1,079 to 1,292 CPU seconds. Only the reasons in signoff/pending changed after it.
 
 ## Use
 
